@@ -149,7 +149,7 @@ def main(argv=None):
     parser.add_argument("--margin-only", action="store_true",
                         help="a composite loop, whose gain-bandwidth and second pole mean nothing")
     parser.add_argument("files", nargs="*", help="loop data files, loop*.dat")
-    args = parser.parse_args(argv)
+    args = parser.parse_intermixed_args(argv)
     try:
         if args.kind == "ac":
             data = read_columns(os.path.join(args.dir, "ac.dat"), 2)

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed by reading and calculation before design work, and a
+second reading of the plan and the specification added two cases (SR1 and
+SR2). Each finding below has its failing case, its severity, the fix that the
+design carries or the reason for none, and the bench or run that covers it.
+Where that bench is not built yet, the entry in ``signoff/pending`` is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - At slow_cold and code 6, with the composite damping term at 14 MHz,
+       r = 0.25 settles in 215 ns with slewing and r = 0.28 peaks at 1.51 dB,
+       so the first window for r failed at both ends.
+     - A2 gain-bandwidth (gm/Cc with its load) of 100 MHz or more at
+       slow_cold, and r centred on 0.215 in a window of 0.20 to 0.23, which
+       fixes omega1/omega2 at 0.0788 within 7 %.
+     - ``step`` and ``ac`` at slow_cold. The printed r at each corner belongs
+       to the model bench, which is not built (pending ``model``).
+   * - DR2
+     - high
+     - At code 6 with r = 0.27 and an A2 held only to 55 degrees, peaking
+       reaches 1.55 dB, because the response table assumed a second pole at
+       1.74 omega2.
+     - A2's second pole at 1.75 times its gain-bandwidth or more at every
+       corner. The row pm_a2 stays at 55 degrees.
+     - ``loop_a2`` at the three corners prints pm_deg, gbw_mhz and p2_mhz.
+   * - DR3
+     - high
+     - At fast_hot the ratio of A2's second pole to its gain-bandwidth falls
+       to 0.44 to 0.75 of its slow_cold value, so 60 degrees at slow_cold
+       becomes 38 to 52 degrees.
+     - A2's margin is budgeted at fast_hot, and the bias core runs at the
+       inversion level of the input pairs so that their gm follows 1/R.
+     - ``loop_a2`` at the three corners. The crossings fast_cold and fast_hot
+       at 1.08 V are not run yet (pending ``crossings``).
+   * - DR4
+     - high
+     - At code 6 with r = 0.265 to 0.27, the summing-node pole, A1's second
+       pole and the tap RC, left out of the response table, take peaking to
+       1.6 to 1.7 dB.
+     - Rin and Rf halved to 2.5 and 10 kOhm, summing-node pole of 15 omegaT
+       or more, A1's second pole of 30 omega1 or more, 2 kOhm ladder units
+       with the tap pole at 10 omegaT or more.
+     - ``ac`` at the three corners on the schematic. The extracted run waits
+       for the layout (pending ``layout_a1`` and ``layout_alpha_ladder``).
+   * - DR5
+     - high
+     - With omega1 = omega2/11, codes 5, 6 and 7 give r = 0.21, 0.25 and
+       0.29, and adjacent codes are 17 % apart, so no code can correct a
+       ratio error.
+     - omega1/omega2 is a designed ratio of currents and capacitors, with A1
+       a scaled replica of A2's input stage on the same bias.
+     - ``loop_a1`` and ``loop_a2`` print both gain-bandwidths at each corner.
+       The eleven-code sweep is a model target (pending ``model``).
+   * - DR6
+     - high
+     - At slow_cold and code 1 or 2, ready rises 400 ns after the clamp
+       opens while the output needs about 790 ns or 460 ns.
+     - SETTLE_CYCLES is a table with one count a code.
+     - ``wake`` at code 6 and ``wake_code1`` at code 1, each printing
+       ready_margin_ns, which the rows ready_settled and ready_settled_code1
+       hold at zero or more. The model sweep is pending (``model``).
+   * - DR7
+     - high
+     - In OFF with the clock running, two kit flops draw about 3 uA from
+       their clock pins, above the 2 uA row, and the pd bench with the
+       sequencer in d_cosim cannot show it.
+     - The kit clock gate sg13g2_lgcp_1, enabled by en, stops the clock in
+       OFF, and the synchroniser sits behind it.
+     - ``pd`` carries the transistor-level clock gate with a running 50 MHz
+       clock and sums vdda and vddd. The synthesised sequencer on transistor
+       cells is pending (``gate_level_sequencer``).
+   * - DR8
+     - medium
+     - A bias start from every node at 0 V passes without any start-up
+       device, because the PMOS gates at 0 V are fully on.
+     - bias_start and wake start from the powered-down state and from 0 V
+       and print the worse, and bias_start also restarts after 40 ns low.
+     - ``bias_start`` and ``wake``. The planted fault that removes the
+       start-up device is pending (``fault_circuit_startup``).
+   * - DR9
+     - medium
+     - An A2 input pair in weak inversion slews at about 23 V/us at
+       slow_cold, below the 38 to 57 V/us that the linear response needs.
+     - A2's input pair at gm/Id of 12 to 15 S/A at slow_cold, slew rate of
+       80 V/us or more.
+     - ``step`` at slow_cold.
+   * - DR10
+     - medium
+     - With 15 % overshoot the rising step reaches 0.92 V, leaving 0.15 V on
+       A2's output PMOS at ff, 85 C, 1.08 V with bcs passives.
+     - Output PMOS sized for about 0.1 V of saturation voltage at slow_cold.
+     - ``step`` at slow_cold and fast_hot. The crossing at 1.08 V is pending
+       (``crossings``).
+   * - DR11
+     - medium
+     - BIAS_CYCLES = 25 waits exactly the 500 ns that bias_start allows.
+     - BIAS_CYCLES = 30.
+     - ``wake``, and the constant in the sequencer.
+   * - DR12
+     - low
+     - alpha changing 40 to 60 ns after en rises can be latched as a mix of
+       old and new bits with no alpha_err.
+     - LATCH samples until two consecutive samples agree.
+     - The self-checking sequencer testbench is pending (``logic_bench``).
+   * - DR13
+     - low
+     - Gain taken at the 50 Ohm source reads 3.957 with bcs passives, at the
+       3.96 limit.
+     - Gain and every input-referred figure are taken at the vin pin.
+     - ``transfer`` measures at the pin.
+   * - SR1
+     - high
+     - At code 1 and slow_cold, A1 corrects v1 with a 222 ns time constant
+       during a 200 ns AMP state, so an offset of v1 at turn-on adds to the
+       slow term of the step and ready can rise with 0.85 mV left.
+     - ready is judged in a transistor run at code 1 as well as code 6, and
+       SETTLE_CYCLES counts from the clamp release with the whole wake in
+       view.
+     - ``wake_code1`` with the row ready_settled_code1.
+   * - SR2
+     - medium
+     - The bandwidth and settling rows could pass on schematic figures,
+       while the specification holds them to the extracted circuit, and
+       leaf-cell extraction alone gives no closed-loop figure.
+     - ``ac.bw_mhz`` and ``step.settle_ns`` are taken from schkomp with the
+       extracted a1 and alpha_ladder netlists in place of their schematics,
+       ``ac.peaking_db`` from the schematic, and a missing extraction fails
+       the bench.
+     - Not built: the rows bandwidth and settling stay pending until the
+       layouts exist (pending ``layout_a1`` and ``layout_alpha_ladder``).
+
+The plan's own observations stand as written. Against A2 alone at the same
+gain, the composite gives about 1.4 times the bandwidth and settles about
+three times slower, and it buys loop gain and an offset that is A1's alone.
+The specification names the connection C2OA-3 and describes the one that the
+thesis calls C2OA-4, and the described connection is built.
