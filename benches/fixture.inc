@@ -27,3 +27,4 @@ vsel8 sel8 0 {code == 8 ? vddd : 0}
 vsel9 sel9 0 {code == 9 ? vddd : 0}
 vsel10 sel10 0 {code == 10 ? vddd : 0}
 vsel11 sel11 0 {code == 11 ? vddd : 0}
+

@@ -5,19 +5,18 @@ loop_a2
 .include spice/alpha_ladder.spice
 .include spice/feedback.spice
 
-* a2 as in the clamp state: inputs at the tap and the summing node, clamp gate closed
-* across rf, output load in place, tian probe at its output
+* a2 in unity feedback at vref, loaded by rf, rin and the next stage, tian probe at its output
 vdda vdda 0 {vdd}
 vref vref 0 {vref}
 von on 0 {vdd}
 
 xbias on pbias1 pbias2 vdda 0 bias
 xladder vref vref tap 0 0 0 0 0 on 0 0 0 0 0 vdda 0 alpha_ladder
-xdut tap sum aout on pbias2 vdda 0 a2
+xdut tap vout aout on pbias2 vdda 0 a2
 vprobe aout vout dc 0 ac 1
 iprobe 0 aout dc 0 ac 0
 rsource vref vin 50
-xfeedback vin sum vout on vdda 0 feedback
+xfeedback vin sum vout 0 vdda 0 feedback
 * a1's input pair on the summing node
 csum sum 0 60f
 

@@ -159,6 +159,10 @@ def main(argv=None):
         elif args.kind == "ratio":
             composite = read_columns(os.path.join(args.dir, "ac.dat"), 2)
             alone = read_columns(os.path.join(args.dir, "ac_a1.dat"), 2)
+            for name, data in (("composite", composite), ("a1 alone", alone)):
+                # a saturated amplifier shows a low-frequency gain far from 4
+                if abs(data[0, 1] / 4 - 1) > 0.15:
+                    raise MeasureError(f"{name} has a low-frequency gain of {data[0, 1]:.3g}, not 4")
             bw, _ = bandwidth(composite[:, 0], composite[:, 1])
             bw_alone, _ = bandwidth(alone[:, 0], alone[:, 1])
             print(f"bw_mhz = {bw / 1e6:.4f}")

@@ -4,14 +4,14 @@ ratio
 .param code=6
 .include benches/fixture.inc
 
-* composite at mid-swing
-vsource src 0 dc {vref - 0.0625*1.02} ac 1
+* both at 0.4 V out, where a1 alone can still source the 5 ua that rf draws
+vsource src 0 dc {vref - 0.0125*1.02} ac 1
 ven_bias en_bias 0 {vddd}
 ven_amp en_amp 0 {vddd}
 vclamp clamp 0 0
 
 * a1 alone as the same inverting gain of four, same source and load
-vsource_a1 src_a1 0 dc {vref - 0.0625*1.02} ac 1
+vsource_a1 src_a1 0 dc {vref - 0.0125*1.02} ac 1
 rsource_a1 src_a1 vin_a1 50
 xbias_a1 on pbias1_a1 pbias2_a1 vdda 0 bias
 xa1 vref sum_a1 vout_a1 on pbias1_a1 vdda 0 a1

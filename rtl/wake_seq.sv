@@ -25,20 +25,22 @@ module wake_seq #(
   } state_t;
 
   // 20 ns cycles from clamp release to ready, one count a code
+  // Each is the slowest wake of the transistor sweep over tt, slow_cold and
+  // fast_hot, measured from the clamp release, plus 20 %.
   function automatic logic [7:0] settle_cycles(input logic [3:0] code);
     case (code)
-      4'd1:    return 8'd48;
-      4'd2:    return 8'd28;
-      4'd3:    return 8'd20;
-      4'd4:    return 8'd17;
-      4'd5:    return 8'd14;
-      4'd6:    return 8'd11;
+      4'd1:    return 8'd60;
+      4'd2:    return 8'd31;
+      4'd3:    return 8'd19;
+      4'd4:    return 8'd13;
+      4'd5:    return 8'd10;
+      4'd6:    return 8'd10;
       4'd7:    return 8'd10;
-      4'd8:    return 8'd10;
-      4'd9:    return 8'd10;
-      4'd10:   return 8'd9;
-      4'd11:   return 8'd9;
-      default: return 8'd11;
+      4'd8:    return 8'd9;
+      4'd9:    return 8'd9;
+      4'd10:   return 8'd8;
+      4'd11:   return 8'd8;
+      default: return 8'd10;
     endcase
   endfunction
 

@@ -73,11 +73,11 @@ module wake_seq_tb;
     #40 rst_n = 1'b1;
     #1 check_off("after reset");
 
-    burst(4'd6, 6, 11, 1'b0);
-    burst(4'd13, 6, 11, 1'b1);
-    burst(4'd0, 6, 11, 1'b1);
-    burst(4'd1, 1, 48, 1'b0);
-    burst(4'd11, 11, 9, 1'b0);
+    burst(4'd6, 6, 10, 1'b0);
+    burst(4'd13, 6, 10, 1'b1);
+    burst(4'd0, 6, 10, 1'b1);
+    burst(4'd1, 1, 60, 1'b0);
+    burst(4'd11, 11, 8, 1'b0);
 
     // alpha moving after the first sample holds LATCH one cycle longer
     alpha = 4'd3;

@@ -1,0 +1,130 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and its fix.
+The figures come from ``signoff sim`` runs of the bench named, at the corner
+named.
+
+Amplifiers
+----------
+
+A2 gain-bandwidth at slow_cold
+   With a fixed 5 uA reference, A2 reached 118 MHz at slow_cold. On the real
+   bias the unit current there is 58 % of its typical value, the pair ran at
+   gm/Id 16.6 and the gain-bandwidth fell to 90 MHz. The pair was narrowed
+   and lengthened to 22.4u/0.7u (gm/Id 13.8 at slow_cold) and Cc cut to
+   340 fF, which gives 107 MHz (``loop_a2`` with a plain unity loop).
+
+A1 right-half-plane zero at fast_hot
+   With Rz below 1/gm6 at fast_hot, A1's zero at gm6/Cc sat near its own
+   gain-bandwidth and the phase fell past -135 degrees at 22 to 97 MHz. The
+   output device was moved to weak inversion for more gm, and Rz is held at
+   1.06 to 1.25 times 1/gm6 over the corners.
+
+A1 offset
+   A plain 3u/1u mirror gave an offset sigma of 2.4 mV over 300 samples. The
+   mirror was enlarged to 12u/2.5u with 3.2 kOhm source resistors and the
+   pair lengthened to 0.7u, giving 1.39 mV.
+
+A1 mirror degeneration too large
+   9.4 kOhm source resistors pushed the output-side mirror device into
+   triode at fast_hot, because o1 sits near 0.35 V. The loop gain fell to
+   8 dB. The resistors were cut to 3.2 kOhm.
+
+A1 systematic offset
+   A wide second-stage device held o1 0.15 V below d1, giving -5 to -7 mV of
+   systematic offset. It was narrowed to 4u/0.3u.
+
+A2 second pole at fast_cold
+   The second-pole estimate was only 1.67 times the gain-bandwidth at
+   fast_cold, because the phase sat near -135 degrees from 300 to 800 MHz.
+   Rz was raised from 0.85 to 1.37 kOhm, giving 4.5 times.
+
+A1 gain-bandwidth read too close to its dominant pole
+   A1 has only 39 dB of DC gain into the 22 kOhm ladder, so reading |T| f at
+   a twentieth of the crossing read low. The loop benches read it a decade
+   below the crossing.
+
+Bias
+----
+
+Start-up latched as running from 0 V
+   A start-up with a latched sense node failed the start from 0 V, because
+   the sense PMOS drain junction pulled the node up with the supply. The
+   sense now reads ng through an NMOS against a weak PMOS pull-up and does
+   not latch.
+
+Start-up stuck on
+   A sense pull-down stronger than the sense mirror kept the start-up on and
+   held the unit current at 19 uA at tt. The sense was replaced as above.
+
+Slow start from power-down
+   The start from power-down took 570 ns at tt against 500 ns, because the
+   core converged slowly against about 2.4 pF on pg. The core mirror was
+   cut to 10u/2u, sensing moved to the NMOS side, and the start-up pulls pg
+   down directly, which gives 135 to 153 ns over the corners.
+
+Start-up injection stalled at slow_cold
+   Injecting current into nc through a source follower stalled at slow_cold
+   and took 337 ns. The start-up pulls pg down instead.
+
+Supply drift of the unit current
+   Without cascodes the unit current moved 19 % between 1.08 and 1.32 V.
+   NMOS cascodes on every ng-gated drain cut the core's share to 2 %.
+
+Unstable operating point
+   A PMOS diode on the unit branch of the beta multiplier made the normal
+   operating point unstable, and it latched in triode at 56 uA. The standard
+   arrangement is kept.
+
+Unit current mismatch
+   1u/1u core devices gave a unit-current sigma of 9 %. 2u/2u devices give 5
+   to 6 %.
+
+Bias gm tracking (open)
+   With an NMOS-pair core, A2's input-pair gm moves 1.44 times between
+   slow_cold and fast_hot, against about 1.2 for an ideal 1/R law, and the
+   MIM capacitance adds its own 1.22 times. The plan's target of less than
+   1.5 times in gain-bandwidth is missed (``loop_a2`` gives 107 and 190 MHz
+   in the plain unity loop). The margins and the ratio omega1/omega2 still
+   hold at every corner, because both amplifiers share the law. A PMOS-pair
+   core tracked within 1.23 in a scratch run, and it changes the reviewed
+   plan, so it waits for a review.
+
+Sequencer and wake bench
+------------------------
+
+Kit cell library in Icarus
+   Icarus rejects the kit's cell file ("ifnone with an edge-sensitive
+   path"). The build cuts the clock-gate cell alone out of it into the build
+   folder.
+
+Reset seen only by an edge
+   An always_ff with an asynchronous clear does not react to a clear that is
+   low from time zero, so a testbench that held reset from the start saw
+   unknown outputs. The testbenches assert the clear by an edge with the
+   clock still, as the power-on reset does.
+
+Second transient with d_cosim
+   ngspice hangs on a second transient after ``reset`` with d_cosim on
+   Icarus. Both wake starts run in one transient, the start from 0 V first.
+
+Ready before settling at code 1
+   At code 1 and slow_cold, ready rose 33 ns before the output was within
+   0.5 mV with the first SETTLE_CYCLES value of 48, taken from the plan's
+   estimate. See the table of SETTLE_CYCLES in the datasheet for the
+   values now in the sequencer.
+
+Measurement
+-----------
+
+Settling window ran into the next edge
+   The settling extractor first took each step's window up to the middle of
+   the next input edge, where the output has already begun to move, and
+   found no settled end. The window now stops 2 % of the step period short
+   of the next edge.
+
+Half power against 3 dB
+   A test of the bandwidth extractor against a known second-order response
+   first used the half-power frequency, 0.2 % away from the -3 dB one that
+   the extractor reports. The test now solves for -3 dB.
