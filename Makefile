@@ -1,9 +1,9 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/schkomp.toml)
+BENCHES := $(shell awk '/^\[\[bench\]\]/ {take = 1; next} take && /^name = / {gsub(/"/, "", $$3); print $$3; take = 0}' signoff/schkomp.toml)
 
-.PHONY: all build typical test signoff unit clean
+.PHONY: all build typical test signoff unit wake-sweep clean
 
 all: typical
 
@@ -13,8 +13,11 @@ build: cosim
 
 # every bench of the whole circuit at the typical corner
 typical: build
+	@mkdir -p build
 	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/schkomp.toml $$bench --corner tt | grep -v '^Not a sign-off' || exit 1; \
+	  $(SIGNOFF) sim signoff/schkomp.toml $$bench --corner tt > build/typical.log 2>&1; \
+	  status=$$?; grep -v '^Not a sign-off' build/typical.log; \
+	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
 test: build signoff unit
@@ -27,6 +30,10 @@ signoff: build
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# every alpha code over the three corners, outside CI (a few minutes on 8 cores)
+wake-sweep: build
+	scripts/wake_sweep.sh
 
 clean:
 	rm -rf build

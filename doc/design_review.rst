@@ -124,10 +124,12 @@ Where that bench is not built yet, the entry in ``signoff/pending`` is named.
      - At code 1 and slow_cold, A1 corrects v1 with a 222 ns time constant
        during a 200 ns AMP state, so an offset of v1 at turn-on adds to the
        slow term of the step and ready can rise with 0.85 mV left.
-     - ready is judged in a transistor run at code 1 as well as code 6, and
-       SETTLE_CYCLES counts from the clamp release with the whole wake in
-       view.
-     - ``wake_code1`` with the row ready_settled_code1.
+     - The case held: with the first count of 48, ready rose 31 ns early at
+       slow_cold. SETTLE_CYCLES now comes from a transistor sweep of the
+       whole wake at every code and corner plus 20 % (60 at code 1), and
+       ready is judged at code 1 as well as code 6.
+     - ``wake_code1`` with the row ready_settled_code1 at the three corners,
+       and ``make wake-sweep`` for every code.
    * - SR2
      - medium
      - The bandwidth and settling rows could pass on schematic figures,
