@@ -86,8 +86,10 @@ Where that bench is not built yet, the entry in ``signoff/pending`` is named.
        device, because the PMOS gates at 0 V are fully on.
      - bias_start and wake start from the powered-down state and from 0 V
        and print the worse, and bias_start also restarts after 40 ns low.
-     - ``bias_start`` and ``wake``. The planted fault that removes the
-       start-up device is pending (``fault_circuit_startup``).
+     - ``bias_start`` and ``wake``, and the planted fault
+       bias_without_startup, which removes the start-up device and must fail
+       bias_start. The case held: without the device the start from 0 V
+       still passes, and only the start from power-down fails.
    * - DR9
      - medium
      - An A2 input pair in weak inversion slews at about 23 V/us at
@@ -112,7 +114,9 @@ Where that bench is not built yet, the entry in ``signoff/pending`` is named.
      - alpha changing 40 to 60 ns after en rises can be latched as a mix of
        old and new bits with no alpha_err.
      - LATCH samples until two consecutive samples agree.
-     - The self-checking sequencer testbench is pending (``logic_bench``).
+     - The self-checking sequencer testbench (row logic_bench) changes alpha
+       from 0110 to 1001 at each of eight cycle offsets after en rises and
+       requires one code or the other.
    * - DR13
      - low
      - Gain taken at the 50 Ohm source reads 3.957 with bcs passives, at the

@@ -89,6 +89,26 @@ module wake_seq_tb;
     #5 en = 1'b0;
     #100;
 
+    // alpha moving from 0110 to 1001 with its bits a cycle apart (through
+    // 0111 and 0001), at every offset around LATCH, is latched as one code or
+    // the other and never as a mix of their bits
+    for (int offset = 0; offset < 8; offset++) begin
+      alpha = 4'd6;
+      #3 en = 1'b1;
+      start = edges;
+      wait (edges - start == offset) #7 alpha[0] = 1'b1;
+      #20 alpha[2:1] = 2'b00;
+      #20 alpha[3] = 1'b1;
+      wait (en_bias === 1'b1);
+      if (sel !== 11'd1 << 5 && sel !== 11'd1 << 8) begin
+        failures++;
+        $display("FAIL alpha change at offset %0d latched sel %b", offset, sel);
+      end
+      check("alpha change alpha_err", alpha_err, 16'(1'b0));
+      #5 en = 1'b0;
+      #100;
+    end
+
     // rst_n low in ready
     alpha = 4'd6;
     en = 1'b1;
@@ -101,7 +121,7 @@ module wake_seq_tb;
   end
 
   initial begin
-    #20000 $fatal(1, "wake_seq_tb timed out");
+    #30000 $fatal(1, "wake_seq_tb timed out");
   end
 
 endmodule
