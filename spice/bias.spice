@@ -24,7 +24,7 @@ xn3 n3 ng vssa vssa sg13_lv_nmos w=4u l=2u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
 xc3 pbias1 nc n3 vssa sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.4p as=2.4p pd=17.2u ps=17.2u
 xp3 pbias1 pbias1 vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 ad=3p as=3p pd=21.2u ps=21.2u
 
-* pbias2 line, 6 units so the 3.6 pf of a2 mirrors slews in about 100 ns at slow_cold
+* pbias2 line, 6 units to slew the gates of a2 current sources (about 1.8 pf) at start-up
 xn4 n4 ng vssa vssa sg13_lv_nmos w=12u l=2u ng=6 ad=3.6p as=3.6p pd=27.6u ps=27.6u
 xc4 pbias2 nc n4 vssa sg13_lv_nmos w=24u l=0.5u ng=6 ad=7.2p as=7.2p pd=51.6u ps=51.6u
 xp4 pbias2 pbias2 vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6 ad=9p as=9p pd=63.6u ps=63.6u
