@@ -10,6 +10,7 @@ xoffp pg en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 xoffn o1 enb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input stage
+* 20 units, 100 uA at tt
 xm5 tail pg vdda vdda sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p as=20.5p pd=108u ps=118u
 * gm/id 13.8 at slow_cold and 9.5 at tt, 48 uA
 xm1 d1 inn tail tail sg13_lv_pmos w=22.4u l=0.7u ng=4 ad=4.26p as=5.94p pd=23.9u ps=35.7u
