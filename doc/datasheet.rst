@@ -312,6 +312,10 @@ The following are known and open. Each has its entry in ``signoff/pending``.
   A2's gain-bandwidth moves 1.83 times from slow_cold to fast_hot, against
   the plan's 1.5 times. The margins and the ratio omega1/omega2 hold at every
   corner because both amplifiers share the same law.
+- The tap gates were sized against 50 fF on the tap, while A2's pair device
+  has about 113 fF of gate, so the tap pole at fast_hot is likely below the
+  plan's 10 omegaT. It is not measured on its own yet. The peaking and the
+  composite margin at fast_hot include it.
 - At slow_cold, and for some benches at tt, ngspice reaches the operating
   point of the whole circuit only through source stepping or its transient
   operating point, after gmin stepping fails. The figures there are taken

@@ -31,7 +31,8 @@ xd2 vssa vssa vssa rppd w=1u l=3.62u
 
 * tap gates
 * the taps sit near 0.35 v, where the nmos conducts, so the pmos stays small to spare the tap node.
-* nmos 2u puts the code 6 tap pole at 330 mhz at fast_hot with 50 ff of a2 input.
+* nmos 2u puts the code 6 tap pole at 330 mhz at fast_hot against 50 ff on the tap. a2's pair
+* device has about 113 ff of gate, so the pole in circuit sits lower.
 xn1 t1 sel1 tap vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xp1 t1 selb1 tap vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xn2 t2 sel2 tap vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u

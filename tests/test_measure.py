@@ -144,13 +144,18 @@ def test_margins_fail_without_crossing():
 
 
 def run_deck(deck, folder):
-    result = subprocess.run(["ngspice", "-b", os.path.abspath(deck)], cwd=folder,
+    # the deck names the benches' own files from the project root
+    text = open(deck).read().replace(".include benches/", f".include {os.path.abspath(ROOT)}/benches/")
+    copy = os.path.join(folder, os.path.basename(deck))
+    with open(copy, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", copy], cwd=folder,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
 def test_tian_probe_on_known_loop(tmp_path):
-    # the deck writes loop.dat from an ideal two-pole follower (1 kHz and 1 MHz)
+    # benches/tian.inc writes loop.dat from an ideal two-pole follower (1 kHz and 1 MHz)
     run_deck(os.path.join(ROOT, "tests", "cases", "tian_loop.sp"), tmp_path)
     data = measure.read_columns(tmp_path / "loop.dat", 9)
     v1 = data[:, 1] + 1j * data[:, 2]
