@@ -15,7 +15,22 @@ vclamp clamp 0 0
 set num_threads=1
 set wr_singlescale
 save v(vin) v(vout)
+save @n.xdut.xcore.xa2.xm7.nsg13_lv_pmos[vds] @n.xdut.xcore.xa2.xm7.nsg13_lv_pmos[vdss]
 tran 0.1n 4u 0 0.5n
 wrdata step.dat v(vin) v(vout)
+
+* a2's output source at the settled 0.85 V, just before the falling edge
+let margin = @n.xdut.xcore.xa2.xm7.nsg13_lv_pmos[vds] - @n.xdut.xcore.xa2.xm7.nsg13_lv_pmos[vdss]
+let margin_high = -1
+let level_high = -1
+meas tran margin_high find margin at=2.45u
+meas tran level_high find v(vout) at=2.45u
+if margin_high = -1 or level_high = -1
+  echo "Error: the output source was not measured"
+  quit 1
+end
+let out_pmos_margin_mv = 1000 * margin_high
+let vout_high_v = level_high
+print out_pmos_margin_mv vout_high_v
 .endc
 .end
