@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell awk '/^\[\[bench\]\]/ {take = 1; next} take && /^name = / {gsub(/"/, "", $$3); print $$3; take = 0}' signoff/schkomp.toml)
 
-.PHONY: all build typical test signoff unit wake-sweep clean
+.PHONY: all build typical test signoff unit wake-sweep crossings clean
 
 all: typical
 
@@ -34,6 +34,10 @@ unit:
 # every alpha code over the three corners, outside CI (a few minutes on 8 cores)
 wake-sweep: build
 	scripts/wake_sweep.sh
+
+# each block's shortest bench at the crossings of the corners, outside CI; writes doc/crossings.rst
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
