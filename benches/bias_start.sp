@@ -1,6 +1,9 @@
 bias_start
 .include spice/bias.spice
 
+* the loads are the unit current sources on each line: a1's tail and output source on pbias1,
+* a2's tail and output source on pbias2
+
 * copy a: powered-down start at 1 us, restart after 40 ns low at 3 us
 vsa vdda 0 {vdd}
 vla vloada 0 {vdd}
@@ -8,9 +11,9 @@ vda sinka 0 0.6
 vena en_a_in 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 3.04u 0 3.041u {vdd})
 xbufa en_a en_a_in vdda 0 sg13g2_buf_1
 xa en_a pb1a pb2a vdda 0 bias
-xl1a sinka pb1a vloada vloada sg13_lv_pmos w=80u l=0.5u ng=16 ad=24p as=24p pd=169.6u ps=169.6u
-xl2a sinka pb2a vloada vloada sg13_lv_pmos w=895u l=0.5u ng=179 ad=268.5p as=268.5p pd=1897.4u ps=1897.4u
-xma mirra pb2a vloada vloada sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
+xl1a sinka pb1a vloada vloada sg13_lv_pmos w=200u l=0.5u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
+xl2a sinka pb2a vloada vloada sg13_lv_pmos w=570u l=0.5u ng=114 ad=108.3p as=109.8p pd=613.3u ps=623.9u
+xma mirra pb2a vloada vloada sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 vma mirra sinka 0
 
 * copy b: supply and en ramp together from every node at 0 v, 10 ns to 110 ns
@@ -19,15 +22,15 @@ vlb vloadb 0 pwl(0 0 10n 0 110n {vdd})
 vdb sinkb 0 pwl(0 0 10n 0 110n 0.6)
 xbufb en_b vddb vddb 0 sg13g2_buf_1
 xb en_b pb1b pb2b vddb 0 bias
-xl1b sinkb pb1b vloadb vloadb sg13_lv_pmos w=80u l=0.5u ng=16 ad=24p as=24p pd=169.6u ps=169.6u
-xl2b sinkb pb2b vloadb vloadb sg13_lv_pmos w=895u l=0.5u ng=179 ad=268.5p as=268.5p pd=1897.4u ps=1897.4u
-xmb mirrb pb2b vloadb vloadb sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.5p as=1.5p pd=10.6u ps=10.6u
+xl1b sinkb pb1b vloadb vloadb sg13_lv_pmos w=200u l=0.5u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
+xl2b sinkb pb2b vloadb vloadb sg13_lv_pmos w=570u l=0.5u ng=114 ad=108.3p as=109.8p pd=613.3u ps=623.9u
+xmb mirrb pb2b vloadb vloadb sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 vmb mirrb sinkb 0
 
 .control
 set num_threads=1
 save i(vma) i(vmb) i(vsa) v(vdda) v(en_a) v(vddb) v(pb2a) v(pb2b)
-save @n.xa.xsw.nsg13_lv_pmos[ids] @n.xa.xip.nsg13_lv_pmos[ids] @n.xa.xkp1.nsg13_lv_pmos[ids]
+save @n.xa.xsw.nsg13_lv_pmos[ids] @n.xa.xsr.nsg13_lv_pmos[ids] @n.xa.xip.nsg13_lv_pmos[ids] @n.xa.xkp1.nsg13_lv_pmos[ids]
 tran 0.2n 5u 0 1n
 
 let supply = -1
@@ -40,7 +43,7 @@ let half = supply/2
 let top = supply*0.999
 let ia = i(vma)
 let ib = i(vmb)
-let istart = -@n.xa.xsw.nsg13_lv_pmos[ids] - @n.xa.xip.nsg13_lv_pmos[ids] - @n.xa.xkp1.nsg13_lv_pmos[ids]
+let istart = -@n.xa.xsw.nsg13_lv_pmos[ids] - @n.xa.xsr.nsg13_lv_pmos[ids] - @n.xa.xip.nsg13_lv_pmos[ids] - @n.xa.xkp1.nsg13_lv_pmos[ids]
 let ibias = -i(vsa)
 
 * start times and end of each window

@@ -28,6 +28,12 @@ xsample_c sample 0 cap_cmim w=36.5u l=36.5u
 .csparam fstart=1k fstop=10g
 .control
 set num_threads=1
+
+* tail source headroom and pair inversion level at the operating point
+op
+let tail_margin_mv = 1000*(@n.xdut.xm5.nsg13_lv_pmos[vds] - @n.xdut.xm5.nsg13_lv_pmos[vdss])
+let pair_gm_id = @n.xdut.xm1.nsg13_lv_pmos[gm]/abs(@n.xdut.xm1.nsg13_lv_pmos[ids])
+print tail_margin_mv pair_gm_id
 .endc
 .include benches/tian.inc
 .end

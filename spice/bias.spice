@@ -1,54 +1,74 @@
 * bias
 .subckt bias en pbias1 pbias2 vdda vssa
 
-* core mirror, l=2u for supply drift, no longer so that pg stays light for start-up
-xp1 nc pg vdda vdda sg13_lv_pmos w=10u l=2u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
-xp2 pg pg vdda vdda sg13_lv_pmos w=10u l=2u ng=1 ad=3p as=3p pd=20.6u ps=20.6u
+* core pair, ratio 4
+* unit at a2's pair current density (4.8 ua in 2.24 um against 49.5 ua in 22.4 um at tt), l as the pair
+xp1 pg pg vdda vdda sg13_lv_pmos w=2.24u l=0.7u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
+xp2 nb pg ps ps sg13_lv_pmos w=8.96u l=0.7u ng=4 ad=1.702p as=2.374p pd=10.48u ps=15.56u
+* 23.5 kohm at tt, unit 3.2, 4.8 and 6.8 ua at slow_cold, tt and fast_hot
+xr vdda ps vssa rppd w=1u l=90u
 
-* core pair, ratio 4, gm/id 15 at slow_cold and 10 at tt
-xn1 ng ng vssa vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xn2a nd ng nr vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xn2b nd ng nr vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xn2c nd ng nr vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xn2d nd ng nr vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* 18.3k sets iu to 5 ua at tt
-xr nr vssa vssa rppd w=1u l=70.5u
+* core mirror
+* Wide-swing cascode, because a diode-stacked cascode left xc2 11 mV above saturation at slow_cold.
+* It holds the unit current's rise from 1.08 to 1.32 V to 3 % (14 % with no cascode).
+xn1 d1 nb vssa vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xn2 d2 nb vssa vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* xc1 sits inside the diode loop and may enter triode at fast_hot, which only moves d1
+xc1 nb nc d1 vssa sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc2 pg nc d2 vssa sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* cascodes
-* these hold every ng-gated drain near ng, which cuts the core's drift over 1.08 to 1.32 v from 10 % to 2 %
-xc1 nc nc ng vssa sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xc2 pg nc nd vssa sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* cascode gate
+* a narrow diode puts d1 0.16 V above ground at slow_cold, 26 mV above saturation
+xpc nc pg vdda vdda sg13_lv_pmos w=2.24u l=0.7u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
+xcb nc nc vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* pbias1 line, 2 units
-xn3 n3 ng vssa vssa sg13_lv_nmos w=4u l=2u ng=2 ad=1.2p as=1.2p pd=9.2u ps=9.2u
-xc3 pbias1 nc n3 vssa sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.4p as=2.4p pd=17.2u ps=17.2u
-xp3 pbias1 pbias1 vdda vdda sg13_lv_pmos w=10u l=0.5u ng=2 ad=3p as=3p pd=21.2u ps=21.2u
+* line reference gate
+* vr is 0.44, 0.41 and 0.40 V at slow_cold, tt and fast_hot
+xpr vr pg vdda vdda sg13_lv_pmos w=2.24u l=0.7u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
+xnr vr vr vssa vssa sg13_lv_nmos w=1.7u l=2u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
 
-* pbias2 line, 6 units to slew the gates of a2 current sources (about 1.8 pf) at start-up
-xn4 n4 ng vssa vssa sg13_lv_nmos w=12u l=2u ng=6 ad=3.6p as=3.6p pd=27.6u ps=27.6u
-xc4 pbias2 nc n4 vssa sg13_lv_nmos w=24u l=0.5u ng=6 ad=7.2p as=7.2p pd=51.6u ps=51.6u
-xp4 pbias2 pbias2 vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6 ad=9p as=9p pd=63.6u ps=63.6u
+* pbias1 line, 3 units
+xn3 n3 nb vssa vssa sg13_lv_nmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
+xc3 pbias1 nc n3 vssa sg13_lv_nmos w=12u l=0.5u ng=3 ad=2.88p as=2.88p pd=17.44u ps=17.44u
+xq3 pbias1 vr r3 r3 sg13_lv_pmos w=6.72u l=0.7u ng=3 ad=1.613p as=1.613p pd=10.4u ps=10.4u
+xp3 r3 pbias1 vdda vdda sg13_lv_pmos w=15u l=0.5u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u
+
+* pbias2 line, 6 units
+xn4 n4 nb vssa vssa sg13_lv_nmos w=12u l=2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
+xc4 pbias2 nc n4 vssa sg13_lv_nmos w=24u l=0.5u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+* A pair-density device with its gate at vr holds each line diode's drain near the drains of the
+* tail sources that it feeds. A plain diode gave a2's tail 10 % less than its share at slow_cold,
+* where the tail has 0.15 V across it, and a gain-bandwidth spread of 1.64. vr sits 0.09 V above
+* the inputs' 0.35 V at slow_cold, so xp4 runs at 0.08 V and the tail gets 73 ua against the 65 ua
+* of an exact replica (spread 1.49 against 1.57). There the tail moves about 0.3 % a millivolt of vr.
+* At tt xp4 has 0.24 V against the tail's 0.31 V, and at fast_hot xq4 is in triode. At ss and 85 C
+* vr is 0.45 V and the tail gets 132 ua (97 ua with an exact replica), 68 mV into triode.
+xq4 pbias2 vr r4 r4 sg13_lv_pmos w=13.44u l=0.7u ng=6 ad=2.554p as=3.226p pd=15.72u ps=20.8u
+xp4 r4 pbias2 vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u
 
 * power-down
-xpi enb en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xni enb en vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xpd1 pg en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xpd2 pbias1 en vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xpd3 pbias2 en vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xnd1 ng enb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
-xnd2 nc enb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xpi enb en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xni enb en vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpd1 pg en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpd2 pbias1 en vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpd3 pbias2 en vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xnd1 nb enb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnd2 nc enb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xnd3 vr enb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * start-up
-* xsw holds dead high until the core reaches about a quarter of its current, and then draws 0.2 to 0.5 ua
-* through xsa while the bias runs, so the start-up stays armed should the core ever collapse
-xsw dead vssa vdda vdda sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.05p as=0.05p pd=0.9u ps=0.9u
-xsa dead ng vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xip alive dead vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xin alive dead vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xkp1 kx enb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xkp2 kick alive kx vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xkn1 kick alive vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
-xkn2 kick enb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+* xsw holds dead high until the core passes about a quarter of its current, then draws
+* 0.23 to 0.36 ua through xsa while the bias runs, so the start-up stays armed
+xsw dead vssa vdda vdda sg13_lv_pmos w=0.15u l=20u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* rearms dead while en is low, for a restart after a short power-down
+xsr dead en vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsa dead nb vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xip alive dead vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xin alive dead vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xkp1 kx enb vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xkp2 kick alive kx vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xkn1 kick alive vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xkn2 kick enb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * pulls pg down until xsa trips
-xs pg kick vssa vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
+xs pg kick vssa vssa sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends bias
