@@ -2,7 +2,9 @@ loop_a1
 
 .include spice/bias.spice
 .include spice/a1.spice
+.include spice/a2.spice
 .include spice/alpha_ladder.spice
+.include spice/feedback.spice
 
 * a1 in unity feedback at vref, loaded by the ladder at code 6, tian probe at its output
 vdda vdda 0 {vdd}
@@ -14,12 +16,60 @@ xdut vref v1 aout on pbias1 vdda 0 a1
 vprobe aout v1 dc 0 ac 1
 iprobe 0 aout dc 0 ac 0
 xladder v1 vref tap 0 0 0 0 0 on 0 0 0 0 0 vdda 0 alpha_ladder
+xw_v1 v1 0 cparasitic c=20f
 * gate of one a2 pair device (about 113 ff at tt) and the tap wire
 ctap tap 0 120f
+
+* a2 as in its own loop bench, for the ratio of the gain-bandwidths
+xbias_a2 on pbias1_a2 pbias2_a2 vdda 0 bias
+xladder_a2 vref vref tap_a2 0 0 0 0 0 on 0 0 0 0 0 vdda 0 alpha_ladder
+xa2 tap_a2 vout_a2 aout_a2 on pbias2_a2 vdda 0 a2
+vprobe_a2 aout_a2 vout_a2 dc 0 ac 0
+iprobe_a2 0 aout_a2 dc 0 ac 0
+rsource_a2 vref vin_a2 50
+xfeedback_a2 vin_a2 sum_a2 vout_a2 0 vdda 0 feedback
+csum_a2 sum_a2 0 60f
+xsample_a2_n vout_a2 vdda sample_a2 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsample_a2_p vout_a2 0 sample_a2 vdda sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xsample_a2_c sample_a2 0 cap_cmim w=36.5u l=36.5u
 
 .csparam fstart=1k fstop=10g
 .control
 set num_threads=1
 .endc
 .include benches/tian.inc
+
+* a2's two tian runs follow a1's (ac1 and ac2)
+.control
+alter vprobe acmag=0
+alter iprobe acmag=0
+alter vprobe_a2 acmag=1
+ac dec 50 $&fstart $&fstop
+alter vprobe_a2 acmag=0
+alter iprobe_a2 acmag=1
+ac dec 50 $&fstart $&fstop
+
+* gain-bandwidth as the loop figures take it, a decade below the unity crossing
+let loop_a1 = -1 / (1 - 1 / (2 * (ac1.i(vprobe) * ac2.v(aout) - ac1.v(aout) * ac2.i(vprobe)) + ac1.v(aout) + ac2.i(vprobe)))
+let loop_a2 = -1 / (1 - 1 / (2 * (ac3.i(vprobe_a2) * ac4.v(aout_a2) - ac3.v(aout_a2) * ac4.i(vprobe_a2)) + ac3.v(aout_a2) + ac4.i(vprobe_a2)))
+let magnitude_a1 = mag(loop_a1)
+let magnitude_a2 = mag(loop_a2)
+meas ac unity_a1_hz when magnitude_a1=1 fall=1
+meas ac unity_a2_hz when magnitude_a2=1 fall=1
+let below_a1 = unity_a1_hz / 10
+let below_a2 = unity_a2_hz / 10
+meas ac gain_below_a1 find magnitude_a1 at=$&below_a1
+meas ac gain_below_a2 find magnitude_a2 at=$&below_a2
+let gbw_a2_mhz = below_a2 * gain_below_a2 / 1e6
+let omega_ratio = below_a1 * gain_below_a1 / (below_a2 * gain_below_a2)
+
+* a1's second pole where its phase reaches -135 degrees, against its gain-bandwidth
+let phase_a1 = 180 / pi * cph(loop_a1)
+meas ac second_pole_a1_hz when phase_a1=-135 fall=1
+let p2_over_gbw = second_pole_a1_hz / (below_a1 * gain_below_a1)
+
+* tail source above saturation
+let tail_margin_mv = 1000 * (@n.xdut.xm5.nsg13_lv_pmos[vds] - @n.xdut.xm5.nsg13_lv_pmos[vdss])
+print gbw_a2_mhz omega_ratio p2_over_gbw tail_margin_mv
+.endc
 .end
