@@ -3,13 +3,24 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell awk '/^\[\[bench\]\]/ {take = 1; next} take && /^name = / {gsub(/"/, "", $$3); print $$3; take = 0}' signoff/schkomp.toml)
 
-.PHONY: all build typical test signoff unit wake-sweep crossings clean
+.PHONY: all build layout typical test signoff unit wake-sweep crossings clean
 
 all: typical
 
 include rtl/rtl.mk
 
-build: cosim
+build: cosim layout
+
+# drawn cells, one KLayout script each
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUTS := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$@.tmp -r $<
+	mv $@.tmp $@
 
 # every bench of the whole circuit at the typical corner
 typical: build
