@@ -19,8 +19,7 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$@.tmp -r $<
-	mv $@.tmp $@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$@ -r $< || { rm -f $@; exit 1; }
 
 # every bench of the whole circuit at the typical corner
 typical: build
