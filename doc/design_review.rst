@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed by reading and calculation before design work, and a
 second reading of the plan and the specification added two cases (SR1 and
-SR2). Each finding below has its failing case, its severity, the fix that the
-design carries or the reason for none, and the bench or run that covers it.
-Where that bench is not built yet, the entry in ``signoff/pending`` is named.
+SR2). The first cut was then measured at the three corners and some
+crossings (FR1 to FR7), and the revision of the plan that followed was
+reviewed by calculation (RR1 to RR5). Each finding below has its failing
+case, its severity, the fix that the design carries or the reason for none,
+and the bench, row or run that covers it. Where that bench is not built yet,
+the entry in ``signoff/pending`` is named.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +148,114 @@ Where that bench is not built yet, the entry in ``signoff/pending`` is named.
        the bench.
      - Not built: the rows bandwidth and settling stay pending until the
        layouts exist (pending ``layout_a1`` and ``layout_alpha_ladder``).
+
+First cut and revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FR1
+     - high
+     - Settling took 187 ns at slow_cold against 200 ns, and A2's
+       gain-bandwidth moved 1.83 times between slow_cold (105 MHz) and
+       fast_hot (191 MHz), because an NMOS-pair bias core does not hold the
+       PMOS pairs' gm to 1/R.
+     - The bias core is a PMOS-pair beta multiplier whose unit runs at the
+       input pairs' current density, with a cascoded NMOS mirror and replica
+       line references. A2's gain-bandwidth spreads 1.49 times (124 to
+       184 MHz in ``loop_a2``).
+     - Rows a2_gbw_slow_cold (120 MHz or more) and settling_slow_cold
+       (180 ns or less, extracted), ``loop_a2`` at the three corners.
+   * - FR2
+     - medium
+     - Noise was 28.7 nV/rtHz at tt against the 25 stretch row, 85 % of it
+       from A1, because below omegaZ the summing node follows A1.
+     - A1 carries A2's tail source and pair, its Miller capacitor grows to
+       4.6 pF to hold omega1/omega2, and its mirror degeneration halves.
+     - Stretch row noise at the three corners, row omega_ratio.
+   * - FR3
+     - high
+     - With no mismatch the offset was -3.98 mV at fast_hot and +1.55 mV at
+       slow_cold, because o1 and d1 drifted 155 mV apart.
+     - A1's second stage is its mirror device at twice the width with its
+       degeneration, both 0.4 um long, and the output source carries a
+       cascode at the pair's density so that it matches the tail source.
+     - Rows offset_systematic (within 0.5 mV, no mismatch), a1_second_pole
+       (30 times A1's gain-bandwidth or more) and pm_composite_code11
+       (55 degrees or more).
+   * - FR4
+     - medium
+     - The tap pole was 217 MHz at fast_hot against 383 MHz (10 omegaT),
+       set by the ladder's Thevenin resistance into A2's gate.
+     - Ladder units of 750 Ohm (two 375 Ohm halves). 1 kOhm units gave
+       10.7 omegaT, too little for the extraction.
+     - Row tap_pole on ``tap``, which drives v1, holds the summing node and
+       prints the pole, omegaT and their ratio.
+   * - FR5
+     - low
+     - A2's output PMOS reached its saturation voltage on the crest of a
+       rising step at slow_hot and entered triode by 1.2 mV at ff, 85 C,
+       1.08 V, while both still settled.
+     - None. Its saturation voltage cannot fall below about 4 kT/q at
+       85 C (RR4).
+     - Row output_source_saturated (``step`` at the settled 0.85 V), the
+       crossings run (doc/crossings.rst) and the row a2_tail_margin.
+   * - FR6
+     - medium
+     - At slow_cold nine benches found their operating point only through
+       ngspice's transient fallback.
+     - The cause was the solver's homotopy with the first bias. With the
+       rebuilt bias no bench of the three corners falls back except
+       ``tap`` at slow_cold, whose fallback point equals the point that a
+       second operating-point run converges to within 0.23 uV (see
+       doc/failures.rst).
+     - The run logs of every bench.
+   * - FR7
+     - high
+     - The sequencer testbench copies the design's own count table and runs
+       three codes, the reset test exits 0 by itself, and sel is loaded from
+       the raw pins when LATCH is entered.
+     - Not built yet: expectations from an independent table of all
+       sixteen codes, a reset test that fails on any unknown output, and sel
+       taken from the agreed sample.
+     - Pending (``sequencer_tests``).
+   * - RR1
+     - high
+     - A second-stage replica at 2.5 um has a transit frequency below
+       30 omega1.
+     - Mirror and replica are 0.4 um long.
+     - Row a1_second_pole, ``loop_a1`` at the three corners.
+   * - RR2
+     - medium
+     - With the tap pole at its budget, r = 0.23 peaks at 1.52 dB.
+     - omega1/omega2 held within +5 % and -7 % of 0.0788.
+     - Rows omega_ratio and peaking.
+   * - RR3
+     - medium
+     - At slow_cold a pair at gm/Id 12 to 15 leaves its tail source 0.07 to
+       0.11 V across it against its own 0.10 V saturation voltage.
+     - gm/Id window 12 to 19, tail source kept 30 mV or more above
+       saturation at slow_cold.
+     - Rows a2_tail_margin and a2_pair_inversion.
+   * - RR4
+     - medium
+     - An output PMOS saturation voltage of 0.12 V at 85 C is below the
+       4 kT/q floor, and a device ten times wider costs A2 its margin.
+     - The crest rule is dropped, saturation is checked at the settled
+       0.85 V.
+     - Row output_source_saturated, crossings run.
+   * - RR5
+     - low
+     - A1 at A2's tail current raises its current and Miller capacitor.
+     - Current and area budgets restated.
+     - Row power at tt, the drawn a1's area (``signoff/a1.toml``).
 
 The plan's own observations stand as written. Against A2 alone at the same
 gain, the composite gives about 1.4 times the bandwidth and settles about

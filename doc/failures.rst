@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and its fix.
-The figures come from ``signoff sim`` runs of the bench named, at the corner
-named.
+Each failure met while the circuit was built and revised, with its cause and
+its fix. The figures come from ``signoff sim`` runs of the bench named, at
+the corner named.
 
 Amplifiers
 ----------
@@ -45,6 +45,28 @@ A1 gain-bandwidth read too close to its dominant pole
    a twentieth of the crossing read low. The loop benches read it a decade
    below the crossing.
 
+A1 offset from its output source
+   With the first revision of A1 its output source (the tail source's
+   twin) sat at 0.85 V against the tail's 0.3 V and carried 5 to 15 % more
+   current, so the offset read +0.83 to +1.07 mV with no mismatch, and no
+   finger count held over the corners. A cascode at the pair's current
+   density with its gate on inp puts the source's drain at the tail
+   voltage, and the currents agree at every corner.
+
+A1 second pole at fast_hot
+   With the mirror and replica at 0.5 um, A1's second pole reached only 28
+   to 31 times its gain-bandwidth at fast_hot, limited by the capacitance
+   on o1. At 0.4 um with Rz at 2.0 kOhm it is 34.5 times.
+
+A1 noise with a narrow mirror
+   A 10 um mirror gave 25.1 nV/rtHz at tt, from its flicker noise and the
+   weak gain of the degenerated second stage. 24 um gives 24.3.
+
+Tap pole with 1 kOhm units
+   1 kOhm ladder units put the tap pole at 415 MHz at fast_hot, only 10.7
+   omegaT. Narrower gates raise the resistance and wider ones add junction
+   capacitance, so the gates stay at 2 um and the units are 750 Ohm.
+
 Bias
 ----
 
@@ -81,15 +103,58 @@ Unit current mismatch
    1u/1u core devices gave a unit-current sigma of 9 %. 2u/2u devices give 5
    to 6 %.
 
-Bias gm tracking (open)
-   With an NMOS-pair core, A2's input-pair gm moves 1.44 times between
-   slow_cold and fast_hot, against about 1.2 for an ideal 1/R law, and the
-   MIM capacitance adds its own 1.22 times. The plan's target of less than
-   1.5 times in gain-bandwidth is missed (``loop_a2`` gives 107 and 190 MHz
-   in the plain unity loop). The margins and the ratio omega1/omega2 still
-   hold at every corner, because both amplifiers share the law. A PMOS-pair
-   core tracked within 1.23 in a scratch run, and it changes the reviewed
-   plan, so it waits for a review.
+Bias gm tracking
+   With an NMOS-pair core, A2's input-pair gm moved 1.44 times between
+   slow_cold and fast_hot and its gain-bandwidth 1.83 times. The core was
+   rebuilt as a PMOS-pair beta multiplier at the pairs' current density
+   (the entries below).
+
+Uncascoded PMOS-pair core
+   The unit current rose 14.5 % from 1.08 to 1.32 V at tt, because the
+   mirror device's drain followed the supply, and A2's gain-bandwidth
+   spread 1.72 times. A cascoded NMOS mirror holds the rise to 3 %.
+
+Stacked cascode at slow_cold
+   A diode-stacked NMOS cascode left xc2 11 mV above saturation at
+   slow_cold, with a knee in the unit current just below 1.08 V. A
+   wide-swing cascode replaced it.
+
+Resistor level shift for the cascode gate
+   The I R shift grew 1.9 times from slow_cold to fast_hot while the
+   cascode's gate-source voltage fell, so xc1 went 76 mV into triode at
+   fast_hot and the current rose 17.6 % over the supply range there. A
+   separate narrow diode (xcb) now sets the cascode gate.
+
+Plain line diodes
+   A2's tail source got 10 % less than its share at slow_cold, where it has
+   0.15 to 0.17 V across it against the line diode's 0.5 V, and the spread
+   was 1.64. Each line diode now sits behind a pair-density device whose
+   gate is the reference vr, which holds its drain near the tail sources'.
+
+Exact replica
+   With vr at the inputs' level the spread was 1.57 and A2 reached 117 MHz
+   at slow_cold. vr sits 0.09 V above the inputs at slow_cold, which gives
+   the tail 73 uA there instead of 65 uA. The cost is at the slow_hot
+   crossing, where the tail sources run 67 mV into triode (97 uA with an
+   exact replica, 12 mV into triode); every row still holds there
+   (doc/crossings.rst).
+
+A2 current after the replica
+   A2 drew 634 uA at tt, because its output source's drain sits well above
+   the line diode's. The output source went from 100 to 94 units.
+
+Operating point at slow_cold
+   With the first bias, nine benches found their operating point at
+   slow_cold only through ngspice's transient fallback. Seeded with the
+   fallback point of loop_a2, Newton converged at once within 0.43 uV of
+   it, and seeded with the bias nodes alone, gmin stepping reached the same
+   point within 1.9 uV, so the point was a true solution that the homotopy
+   missed. The first bias converged alone, and A2 with an ideal pbias2
+   converged too. With the rebuilt bias no bench of the three corners falls
+   back except ``tap`` at slow_cold, which carries three copies of the
+   amplifiers. There a second operating-point run started from the fallback
+   point converges by gmin stepping to within 0.23 uV of it on every node
+   (1,643 nodes compared, scratch copy of the deck).
 
 Sequencer and wake bench
 ------------------------
@@ -123,6 +188,12 @@ Settling window ran into the next edge
    the next input edge, where the output has already begun to move, and
    found no settled end. The window now stops 2 % of the step period short
    of the next edge.
+
+Tap bench holding the summing node with a capacitor
+   A 1 F capacitor that held the summing node of the tap bench was left at
+   0 V by the transient fallback at slow_cold and gave a false 42 MHz pole.
+   The bench now holds the node with a source that copies a closed-loop
+   copy of the circuit.
 
 Half power against 3 dB
    A test of the bandwidth extractor against a known second-order response
