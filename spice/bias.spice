@@ -2,20 +2,26 @@
 .subckt bias en pbias1 pbias2 vdda vssa
 
 * core pair, ratio 4
-* unit at a2's pair current density (4.8 ua in 2.24 um against 49.5 ua in 22.4 um at tt), l as the pair
-xp1 pg pg vdda vdda sg13_lv_pmos w=2.24u l=0.7u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
-xp2 nb pg ps ps sg13_lv_pmos w=8.96u l=0.7u ng=4 ad=1.702p as=2.374p pd=10.48u ps=15.56u
-* 23.5 kohm at tt, unit 3.2, 4.8 and 6.8 ua at slow_cold, tt and fast_hot
-xr vdda ps vssa rppd w=1u l=90u
+* unit at a2's pair current density (4.8 ua in 2.24 um against 49 ua in 22.4 um at tt), l as the pair
+* The core is four units wide, because at one unit its noise reached a1 through pbias1 as 15.5 of
+* the 25.4 nV/rtHz at slow_cold (7.7 of 21.5 at four units, for 29 ua more at tt).
+xp1 pg pg vdda vdda sg13_lv_pmos w=8.96u l=0.7u ng=4 ad=1.702p as=2.374p pd=10.48u ps=15.56u
+xp2 nb pg ps ps sg13_lv_pmos w=35.84u l=0.7u ng=16 ad=6.81p as=7.482p pd=41.92u ps=47u
+* 23.5 kohm units at tt, unit current 3.2, 4.8 and 6.8 ua at slow_cold, tt and fast_hot.
+* Four separate units, since one 4u wide body left the tails 2 % short.
+xr1 vdda ps vssa rppd w=1u l=90u
+xr2 vdda ps vssa rppd w=1u l=90u
+xr3 vdda ps vssa rppd w=1u l=90u
+xr4 vdda ps vssa rppd w=1u l=90u
 
 * core mirror
 * Wide-swing cascode, because a diode-stacked cascode left xc2 11 mV above saturation at slow_cold.
 * It holds the unit current's rise from 1.08 to 1.32 V to 3 % (14 % with no cascode).
-xn1 d1 nb vssa vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xn2 d2 nb vssa vssa sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xn1 d1 nb vssa vssa sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+xn2 d2 nb vssa vssa sg13_lv_nmos w=8u l=2u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 * xc1 sits inside the diode loop and may enter triode at fast_hot, which only moves d1
-xc1 nb nc d1 vssa sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xc2 pg nc d2 vssa sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xc1 nb nc d1 vssa sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+xc2 pg nc d2 vssa sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 
 * cascode gate
 * a narrow diode puts d1 0.16 V above ground at slow_cold, 26 mV above saturation
@@ -23,9 +29,11 @@ xpc nc pg vdda vdda sg13_lv_pmos w=2.24u l=0.7u ng=1 ad=0.7616p as=0.7616p pd=5.
 xcb nc nc vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * line reference gate
-* vr is 0.44, 0.41 and 0.40 V at slow_cold, tt and fast_hot
+* vr is 0.44, 0.38 and 0.33 V at slow_cold, tt and fast_hot, and 0.40 V at ss and 85 C.
+* The short diode's threshold falls faster with temperature than the 1.7u/2u one did, which
+* held vr at 0.45 V at ss and 85 C and left the tails 67 mV in triode there (24 mV now).
 xpr vr pg vdda vdda sg13_lv_pmos w=2.24u l=0.7u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
-xnr vr vr vssa vssa sg13_lv_nmos w=1.7u l=2u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u
+xnr vr vr vssa vssa sg13_lv_nmos w=1.4u l=0.5u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
 
 * pbias1 line, 3 units
 xn3 n3 nb vssa vssa sg13_lv_nmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
@@ -40,9 +48,12 @@ xc4 pbias2 nc n4 vssa sg13_lv_nmos w=24u l=0.5u ng=6 ad=4.56p as=5.76p pd=26.28u
 * tail sources that it feeds. A plain diode gave a2's tail 10 % less than its share at slow_cold,
 * where the tail has 0.15 V across it, and a gain-bandwidth spread of 1.64. vr sits 0.09 V above
 * the inputs' 0.35 V at slow_cold, so xp4 runs at 0.08 V and the tail gets 73 ua against the 65 ua
-* of an exact replica (spread 1.49 against 1.57). There the tail moves about 0.3 % a millivolt of vr.
-* At tt xp4 has 0.24 V against the tail's 0.31 V, and at fast_hot xq4 is in triode. At ss and 85 C
-* vr is 0.45 V and the tail gets 132 ua (97 ua with an exact replica), 68 mV into triode.
+* of an exact replica (spread 1.45 against 1.55). There the tail moves about 0.3 % a millivolt of vr.
+* At tt xp4 has 0.28 V against the tail's 0.31 V, and at fast_hot xq4 is in triode. The same offset
+* starves the tails wherever they are already short of headroom: at ss and 85 C the tail gets 104 ua
+* (97 ua with an exact replica), 24 mV into triode, and at ss and -40 C with bcs passives 149 ua
+* (89 ua), 64 mV into triode. Only an exact replica keeps the latter saturated, at the cost of the
+* spread.
 xq4 pbias2 vr r4 r4 sg13_lv_pmos w=13.44u l=0.7u ng=6 ad=2.554p as=3.226p pd=15.72u ps=20.8u
 xp4 r4 pbias2 vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u
 
