@@ -143,6 +143,29 @@ A2 current after the replica
    A2 drew 634 uA at tt, because its output source's drain sits well above
    the line diode's. The output source went from 100 to 94 units.
 
+Bias noise at slow_cold
+   The noise stretch row read 25.4 nV/rtHz at slow_cold, half of it from
+   the bias core through pbias1 (at 1 MHz pbias1 reaches the output with a
+   gain of 0.163 over four, pbias2 with 0.0015). A core four units wide at
+   the same current density halves the core's share, and the row reads
+   21.5 nV/rtHz there. An RC filter in the lines was rejected by estimate,
+   because a time constant short enough for bias_start leaves 85 % of the
+   noise at 1 MHz.
+
+Wide resistor for the wider core
+   One rppd body 4 um wide in place of four 1 um units left the tails 2 %
+   short, because a wide body is not a quarter of the narrow unit. Four
+   separate units restore the currents.
+
+vr at the slow crossings
+   A reference diode that holds vr at slow_cold also raises it at slow_hot
+   and with bcs passives, where the line replicas then push the tail
+   sources further into triode. A short diode (1.4u/0.5u) lets vr fall with
+   temperature and halves the excursion at slow_hot (67 to 24 mV into
+   triode) without moving slow_cold. With bcs passives at -40 C no diode
+   geometry helps, because the unit current is 38 % higher there (see
+   doc/crossings.rst).
+
 Operating point at slow_cold
    With the first bias, nine benches found their operating point at
    slow_cold only through ngspice's transient fallback. Seeded with the
@@ -155,6 +178,26 @@ Operating point at slow_cold
    amplifiers. There a second operating-point run started from the fallback
    point converges by gmin stepping to within 0.23 uV of it on every node
    (1,643 nodes compared, scratch copy of the deck).
+
+Layout
+------
+
+Metal2 landing under its minimum area
+   The kit's via_stack from Metal1 to Metal3 draws a 0.29 by 0.20 um Metal2
+   landing, under the 0.144 um2 of M2.d. Each tap stack of alpha_ladder has
+   a 0.29 by 0.5 um Metal2 pad.
+
+Floating inverter source
+   The vdda rail of alpha_ladder ended 0.3 um short of the last inverter,
+   whose PMOS source LVS then found open. The rail runs to the inverter's
+   strip.
+
+Tap wiring of alpha_ladder
+   The first drawing put 12.4 fF on the tap, and the tap pole at slow_cold
+   fell to 10.8 omegaT. The select route and a gate contact crossed the tap
+   drain strip and the select pads sat under the tap bus. With the tap on
+   the outer strips and the bus moved clear, the tap carries 10.5 fF and
+   the ratio is 11.0 (``tap`` with the extracted ladder).
 
 Sequencer and wake bench
 ------------------------
