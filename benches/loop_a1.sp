@@ -68,8 +68,8 @@ let phase_a1 = 180 / pi * cph(loop_a1)
 meas ac second_pole_a1_hz when phase_a1=-135 fall=1
 let p2_over_gbw = second_pole_a1_hz / (below_a1 * gain_below_a1)
 
-* tail source above saturation
-let tail_margin_mv = 1000 * (@n.xdut.xm5.nsg13_lv_pmos[vds] - @n.xdut.xm5.nsg13_lv_pmos[vdss])
-print gbw_a2_mhz omega_ratio p2_over_gbw tail_margin_mv
+* a1 is drawn, and its extracted devices are renumbered, so no device of xdut is probed here.
+* Its tail source is a copy of a2's, whose margin loop_a2 prints.
+print gbw_a2_mhz omega_ratio p2_over_gbw
 .endc
 .end
