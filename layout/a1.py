@@ -44,8 +44,9 @@ def place(name, x, y, **params):
     key = (name, tuple(sorted(params.items())))
     if key not in variants:
         cell = layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"SG13_dev has no PCell {name}")
+        # a pcell that fails draws nothing, and KLayout would still write the file
+        if cell is None or cell.bbox().empty():
+            raise RuntimeError(f"SG13_dev {name} {params} drew nothing")
         variants[key] = cell
     top.insert(pya.DCellInstArray(variants[key].cell_index(), pya.DTrans(x, y)))
 
