@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell awk '/^\[\[bench\]\]/ {take = 1; next} take && /^name = / {gsub(/"/, "", $$3); print $$3; take = 0}' signoff/schkomp.toml)
 
-.PHONY: all build layout typical test signoff unit wake-sweep crossings clean
+.PHONY: all build layout pictures typical test signoff unit wake-sweep crossings clean
 
 all: typical
 
@@ -44,6 +44,11 @@ unit:
 # every alpha code over the three corners, outside CI (a few minutes on 8 cores)
 wake-sweep: build
 	scripts/wake_sweep.sh
+
+# datasheet curves from the last sign-off run and pictures of the drawn cells, outside CI
+pictures: layout
+	$(PYTHON) scripts/plots.py
+	for cell in $(LAYOUTS); do $(PYTHON) scripts/layout_png.py build/gds/$$cell.gds doc/layout_$$cell.png || exit 1; done
 
 # each block's shortest bench at the crossings of the corners, outside CI; writes doc/crossings.rst
 crossings: build

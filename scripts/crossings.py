@@ -25,12 +25,14 @@ CORNER_TEXT = {
 # block, bench, figures shown, and the bound that each is held to here
 BENCHES = [
     ("bias", "bias_start", [("start_ns", "max", 500), ("startup_ua", None, None)]),
-    ("a1", "loop_a1", [("pm_deg", "min", 55), ("gbw_mhz", None, None), ("omega_ratio", None, None)]),
+    ("a1", "loop_a1", [("pm_deg", "min", 55), ("gbw_mhz", None, None),
+                       ("omega_ratio", "range", (0.0733, 0.0827)), ("p2_over_gbw", "min", 30)]),
     ("a2", "loop_a2", [("pm_deg", "min", 55), ("gbw_mhz", None, None), ("tail_margin_mv", "min", 0)]),
     ("alpha_ladder", "tap", [("tap_ratio", "min", 10)]),
     ("feedback", "transfer", [("gain", "range", (3.96, 4.04))]),
     ("composite", "ac", [("bw_mhz", "min", 10), ("peaking_db", "max", 1.5)]),
     ("composite", "step", [("settle_ns", "max", 200), ("out_pmos_margin_mv", "min", 0)]),
+    ("composite", "noise", [("out_over4_nv", "max", 25)]),
 ]
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -86,10 +88,11 @@ def table(figures, run):
         "   " + " ".join(run),
         "",
         "on the netlists that benches/crossings.toml names (it includes",
-        "signoff/schkomp.toml, so drawn cells are simulated extracted). The bound",
-        "beside each figure is the row it answers to, and a figure outside it is",
-        "marked missed. This file is written by scripts/crossings.py (`make",
-        "crossings`).",
+        "signoff/schkomp.toml, so a1 and alpha_ladder are simulated from their",
+        "extraction). The bound beside each figure is the row or budget it answers",
+        "to, and a figure outside it is marked missed. The tail margin is held to",
+        "saturation here, the 30 mV budget being a slow_cold figure. This file is",
+        "written by scripts/crossings.py (`make crossings`).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -102,6 +105,7 @@ def table(figures, run):
     lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Block", "     - Figure"]
     lines += [f"     - {corner}" for corner in CORNERS]
     missing = []
+    outside = []
     for block, bench, shown in BENCHES:
         for name, kind, bound in shown:
             if kind == "min":
@@ -119,7 +123,15 @@ def table(figures, run):
                     missing.append(f"{bench}.{name} at {corner}")
                     lines.append("     - not printed")
                 else:
-                    lines.append(f"     - {value:.4g}{judge(value, kind, bound)}")
+                    verdict = judge(value, kind, bound)
+                    lines.append(f"     - {value:.4g}{verdict}")
+                    if verdict:
+                        outside.append(f"- ``{label}`` at {corner}: {value:.4g}")
+    lines += ["", "Figures outside their bound", "---------------------------", ""]
+    if outside:
+        lines += ["Each stands in signoff/pending with its reason.", ""] + outside
+    else:
+        lines.append("None.")
     lines.append("")
     return "\n".join(lines), missing
 
@@ -132,7 +144,9 @@ def main():
     log = result.stdout + result.stderr
     with open(os.path.join(OUT, "sim.log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0:
+    # signoff sim exits 1 when a row is missed at a crossing, which the table
+    # shows; a figure that was not printed at all fails below
+    if result.returncode not in (0, 1):
         sys.exit(f"crossings: signoff sim exited {result.returncode}, see {OUT}/sim.log")
     text, missing = table(parse(result.stdout), run)
     with open(os.path.join("doc", "crossings.rst"), "w") as handle:
