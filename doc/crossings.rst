@@ -6,7 +6,7 @@ corners, outside CI. Every figure below comes from one run of
 
 ::
 
-   signoff sim benches/crossings.toml bias_start loop_a1 loop_a2 tap transfer ac step noise --corner slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs --samples 0 -j 4 --out build/crossings
+   signoff sim benches/crossings.toml bias_start loop_a1 loop_a2 tap transfer ac step noise --corner slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs --samples 0 -j 8 --out build/crossings
 
 on the netlists that benches/crossings.toml names (it includes
 signoff/schkomp.toml, so a1 and alpha_ladder are simulated from their
@@ -153,3 +153,15 @@ written by scripts/crossings.py (`make crossings`).
      - 23.23
      - 21.38
      - 24.74
+
+Figures outside their bound
+---------------------------
+
+Each stands in signoff/pending with its reason.
+
+- ``loop_a1.omega_ratio (0.0733 to 0.0827)`` at fast_wcs: 0.07204
+- ``loop_a1.p2_over_gbw (at least 30)`` at slow_bcs: 28.5
+- ``loop_a2.tail_margin_mv (at least 0)`` at slow_hot: -24.05
+- ``loop_a2.tail_margin_mv (at least 0)`` at slow_bcs: -63.66
+- ``tap.tap_ratio (at least 10)`` at slow_bcs: 5.688
+- ``noise.out_over4_nv (at most 25)`` at slow_hot: 27.02
