@@ -30,14 +30,29 @@ Q, the loop gain at low frequency and the offset, which is A1's alone. A1 is
 a scaled replica of A2's input stage on the same bias, so omega1/omega2 is a
 ratio of currents and capacitors.
 
-A constant-gm beta multiplier biases both amplifiers. Its NMOS core runs near
-the inversion level of the input pairs, it starts from the zero-current
-state through a start-up device, and it draws no current when en_bias is low.
+A1 is the precision half. It carries A2's tail source and input pair, so it
+sets the noise and the offset, and its Miller capacitor (4.6 pF) is scaled
+to hold omega1/omega2 at 0.0788. Its second stage is its degenerated mirror
+device at twice the width, so that o1 tracks d1 over the corners, and its
+output source sits behind a cascode at the pair's current density, so that
+it carries exactly the tail current. Its systematic offset is then below
+0.25 mV at every corner.
 
-The gain resistors are rppd units of 2.5 kOhm: Rin is one unit and Rf four in
-series. A clamp gate across Rf, closed by the clamp pin, runs the composite
-at unity feedback with the output at the summing node while the amplifiers
-start.
+A constant-gm beta multiplier biases both amplifiers. Its core is a PMOS pair
+of ratio 4 whose unit runs at the input pairs' current density, so the
+pairs' gm follows 1/R of its rppd resistor, and A2's gain-bandwidth moves
+only with the passives. A cascoded NMOS mirror holds the unit current within
+3 % over the supply range, and each line that feeds an amplifier copies the
+tail source's drain voltage through a pair-density device. The core starts
+from the zero-current state through a start-up device, which stays armed
+while the bias runs, and the bias draws no current when en_bias is low.
+
+The ladder is eleven 750 Ohm rppd units, each drawn as two halves placed
+mirror-symmetrically about the centre of the row, so every tap ratio holds
+under a linear gradient. The gain resistors are rppd units of 2.5 kOhm: Rin
+is one unit and Rf four in series. A clamp gate across Rf, closed by the
+clamp pin, runs the composite at unity feedback with the output at the
+summing node while the amplifiers start.
 
 The on-chip bias and the matched-unit ladder replace the discrete bias
 resistors and the programmable resistance network of the original composite
@@ -164,11 +179,14 @@ changes during a burst take effect at the next burst. sel is all zero in OFF.
      - 1
      - en low
 
-SETTLE_CYCLES was taken from ``make wake-sweep``, which runs the wake bench
-on the transistor circuit with the sequencer in d_cosim at every code and at
-tt, slow_cold and fast_hot. Each count is the slowest settling after the
-clamp release, to within 0.5 mV, plus 20 %, in 20 ns cycles. Slow_cold was
-the slowest corner at every code.
+SETTLE_CYCLES was taken from ``make wake-sweep`` on the first cut, which
+runs the wake bench on the transistor circuit with the sequencer in d_cosim
+at every code and at tt, slow_cold and fast_hot. Each count is the slowest
+settling after the clamp release, to within 0.5 mV, plus 20 %, in 20 ns
+cycles. The sweep was run again on the revised circuit with a1 and
+alpha_ladder extracted, and ready rose after the output settled at every code
+and corner. The settling after release in the table is from that run, at
+slow_cold, the slowest corner at every code.
 
 .. list-table::
    :header-rows: 1
@@ -186,17 +204,17 @@ the slowest corner at every code.
      - 10
      - 11
    * - Settling after release at slow_cold (ns)
-     - 992
-     - 501
-     - 312
-     - 212
-     - 151
-     - 155
-     - 159
-     - 148
-     - 137
-     - 126
-     - 118
+     - 778
+     - 419
+     - 284
+     - 218
+     - 181
+     - 157
+     - 140
+     - 128
+     - 121
+     - 119
+     - 121
    * - SETTLE_CYCLES
      - 60
      - 31
@@ -209,22 +227,36 @@ the slowest corner at every code.
      - 9
      - 8
      - 8
+   * - Least ready margin (ns)
+     - 422
+     - 201
+     - 96
+     - 42
+     - 19
+     - 43
+     - 60
+     - 52
+     - 59
+     - 41
+     - 39
 
 Alpha code
 ----------
 
-The datasheet code is 6. From the gain-bandwidths that ``loop_a1`` and
-``loop_a2`` print in ``signoff run signoff/schkomp.toml``, omega1/omega2 is
-0.0780 at tt, 0.0834 at slow_cold and 0.0773 at fast_hot, within 7 % of the
-designed 0.0788. Code 6 then gives r = 0.213, 0.227 and 0.211, inside the
-window of 0.20 to 0.23, while codes 5 and 7 give 0.18 and 0.25 at tt.
+The datasheet code is 6. ``loop_a1`` prints the gain-bandwidths of A1 and A2
+at each corner, and omega1/omega2 is 0.0808 at slow_cold, 0.0753 at tt and
+0.0751 at fast_hot, within the window of 0.0733 to 0.0827 around the designed
+0.0788. Code 6 then gives r = 5 a omega1/omega2 = 0.220, 0.205 and 0.205,
+inside 0.20 to 0.225, while codes 5 and 7 give 0.17 and 0.24 at tt.
 
 Characteristics
 ---------------
 
-The figures come from ``signoff run signoff/schkomp.toml`` on the schematic
-with estimated wire loads, at code 6. The offset is the sigma of 30
-mismatch samples. Noise is estimated from .noise.
+The figures come from ``signoff run signoff/schkomp.toml`` in one CI run, at
+code 6, with a1 and alpha_ladder simulated from their extraction and the
+other blocks from their schematics with estimated wire loads between the
+blocks. The offset is the sigma of 30 mismatch samples. Noise is estimated
+from .noise.
 
 .. list-table::
    :header-rows: 1
@@ -235,58 +267,73 @@ mismatch samples. Noise is estimated from .noise.
      - fast_hot
      - Limit
    * - gain (V/V)
-     - 3.9990
-     - 3.9986
-     - 3.9979
+     - 3.9981
+     - 3.9970
+     - 3.9958
      - 3.96 to 4.04
    * - -3 dB bandwidth (MHz)
-     - 25.6
-     - 37.0
-     - 50.1
+     - 37.3
+     - 43.4
+     - 55.9
      - 10 or more
    * - peaking (dB)
-     - 1.19
-     - 1.32
-     - 1.30
+     - 0.88
+     - 0.99
+     - 0.98
      - 1.5 or less
    * - settling of a 0.5 V step to 0.5 mV (ns)
-     - 187
-     - 113
-     - 87
+     - 135
+     - 121
+     - 98
      - 200 or less
    * - offset sigma at the summing node (mV)
-     - 1.19
-     - 1.24
-     - 1.37
+     - 1.91
+     - 1.95
+     - 1.98
      - 3 or less
+   * - offset with no mismatch (mV)
+     - 0.23
+     - 0.14
+     - 0.03
+     - within 0.5 (project row)
    * - wake from en to 0.5 mV (ns)
-     - 1025
-     - 981
-     - 955
+     - 1027
+     - 990
+     - 967
      - 2000 or less
    * - phase margin of A1, A2, composite at code 11 (deg)
-     - 86, 80, 67
-     - 88, 74, 62
-     - 89, 71, 61
+     - 102, 86, 69
+     - 98, 78, 64
+     - 98, 74, 61
      - 55, 55, 45
+   * - A2 gain-bandwidth with its load (MHz)
+     - 129
+     - 154
+     - 187
+     - 120 or more at slow_cold (project row)
+   * - tap pole over omegaT
+     - 11.0
+     - 13.9
+     - 13.3
+     - 10 or more (project row)
    * - bias start (ns)
-     - 152
-     - 143
-     - 135
+     - 42
+     - 39
+     - 36
      - 500 or less
    * - noise at 1 MHz, output over four (nV/rtHz)
-     - 27.6
-     - 28.7
-     - 30.6
+     - 21.6
+     - 22.1
+     - 23.0
      - 25 (stretch)
    * - bandwidth over A1 alone
-     - 14.7
-     - 16.0
-     - 16.2
+     - 16.6
+     - 17.3
+     - 17.6
      - 2 (stretch)
 
-Active power is 0.868 mW at tt with the output at mid-swing, and the
-powered-down current is 0.596 uA at tt, almost all of it the clock gate's
+Active power is 1.045 mW at tt with the output at mid-swing, and the
+powered-down current is 0.599 uA at tt, almost all of it the clock gate's
 clock pin with the 50 MHz clock running.
 
 .. image:: ac_response.png
@@ -295,30 +342,79 @@ clock pin with the 50 MHz clock running.
 
 The curves are drawn by ``scripts/plots.py`` from the same run.
 
+Drawn core
+----------
+
+a1 and alpha_ladder are drawn by the KLayout scripts in ``layout/`` from the
+kit's PCells and signed off alone (``signoff/a1.toml`` and
+``signoff/alpha_ladder.toml``: zero DRC errors, LVS match, extracted netlist
+simulated at the three corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+     - Farthest N+ point from a tie (um)
+     - Wide-line spacing faults
+   * - a1
+     - 104.4 by 56.6
+     - 5911
+     - 201
+     - 10.8
+     - 0
+   * - alpha_ladder
+     - 59.9 by 13.7
+     - 819
+     - 118
+     - 1.4
+     - 0
+
+A1's input pair is placed D A B B A D in its own well, the mirror, its
+replica and their dummies D C A B C C B A C D, the tail and output sources
+D xm5 xm7 xm7 xm5 D, and the four degeneration resistors D R6a R3 R4 R6b D.
+The Miller capacitor sits beside the second stage. In the ladder the
+halves of unit k sit at positions 12 - k and 11 + k of a row of 24 bodies
+with a dummy at each end, and the transmission gates stand in a row above
+the taps. The last two columns are measured by ``scripts/layout_rules.py``
+(LU.b and the spacing beside wide lines).
+
+.. image:: layout_a1.png
+
+.. image:: layout_alpha_ladder.png
+
+Crossings
+---------
+
+Each block's shortest bench was run at the crossings of the corners
+(slow_hot, fast_cold, fast_hot at 1.08 V, slow devices with bcs passives,
+fast devices with wcs passives). The table is in ``doc/crossings.rst``.
+Every locked row holds there.
+
 Limitations
 -----------
 
 The following are known and open. Each has its entry in ``signoff/pending``.
 
-- Bandwidth and settling are judged on the schematic. The specification
-  holds them to the circuit with a1 and alpha_ladder drawn and extracted,
-  and the settling figure at slow_cold (187 ns) leaves little room.
-- A1 has a systematic offset that moves with the corner: the mean of the 30
-  offset samples is +1.76 mV at slow_cold, -0.37 mV at tt and -3.85 mV at
-  fast_hot, which moves the output by five times as much. It comes from the
-  second stage of A1, whose gate-source voltage does not track the
-  degenerated mirror over the corners. The offset row judges the sigma only.
-- The bias core does not hold the input pairs' gm to 1/R closely enough, so
-  A2's gain-bandwidth moves 1.83 times from slow_cold to fast_hot, against
-  the plan's 1.5 times. The margins and the ratio omega1/omega2 hold at every
-  corner because both amplifiers share the same law.
-- The tap gates were sized against 50 fF on the tap, while A2's pair device
-  has about 113 fF of gate, so the tap pole at fast_hot is likely below the
-  plan's 10 omegaT. It is not measured on its own yet. The peaking and the
-  composite margin at fast_hot include it.
-- At slow_cold, and for some benches at tt, ngspice reaches the operating
-  point of the whole circuit only through source stepping or its transient
-  operating point, after gmin stepping fails. The figures there are taken
-  about that point.
-- The output noise over four is 27.6 to 30.6 nV/rtHz at 1 MHz against the
-  25 nV/rtHz stretch goal. The resistors alone give 7.2 nV/rtHz.
+- The real-number model, the sequencer's OpenROAD flow and the gate-level
+  sequencer in the pd and wake benches are not built yet, and the sequencer's
+  testbench still takes its count table from the design.
+- With slow devices and bcs passives at -40 C the tap pole falls to 5.7
+  omegaT, and A1's second pole to 28.5 times its gain-bandwidth, while
+  peaking is 0.80 dB and settling 97 ns there.
+- With fast devices and wcs passives omega1/omega2 falls to 0.0720, below
+  the window of 0.0733 to 0.0827. Peaking is 0.88 dB and settling 146 ns
+  there.
+- At slow_hot and with slow devices and bcs passives, the tail sources of
+  A1 and A2 run 24 and 64 mV into triode. The 30 mV margin holds at
+  slow_cold, and every locked row holds at both crossings.
+- At slow_hot the noise reads 27.0 nV/rtHz, above the 25 nV/rtHz stretch
+  goal, which is met at the three corners.
+
+The offset sigma of 1.9 to 2.0 mV over the 30 samples of the CI run is
+above the plan's 1.5 mV budget and below the 3 mV limit. Over 300 samples
+at tt with the extracted core (``signoff sim signoff/schkomp.toml offset
+--corner tt --samples 300`` with seeds 1, 2 and 3) it is 1.58, 1.55 and
+1.56 mV, so the 30-sample figure is high mainly by the draw.

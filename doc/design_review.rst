@@ -44,18 +44,18 @@ the entry in ``signoff/pending`` is named.
        becomes 38 to 52 degrees.
      - A2's margin is budgeted at fast_hot, and the bias core runs at the
        inversion level of the input pairs so that their gm follows 1/R.
-     - ``loop_a2`` at the three corners. The crossings fast_cold and fast_hot
-       at 1.08 V are not run yet (pending ``crossings``).
+     - ``loop_a2`` at the three corners, and at the crossings fast_cold and
+       fast_hot at 1.08 V (73.4 and 77.4 degrees, doc/crossings.rst).
    * - DR4
      - high
      - At code 6 with r = 0.265 to 0.27, the summing-node pole, A1's second
        pole and the tap RC, left out of the response table, take peaking to
        1.6 to 1.7 dB.
      - Rin and Rf halved to 2.5 and 10 kOhm, summing-node pole of 15 omegaT
-       or more, A1's second pole of 30 omega1 or more, 2 kOhm ladder units
-       with the tap pole at 10 omegaT or more.
-     - ``ac`` at the three corners on the schematic. The extracted run waits
-       for the layout (pending ``layout_a1`` and ``layout_alpha_ladder``).
+       or more, A1's second pole of 30 omega1 or more, ladder units low
+       enough for a tap pole of 10 omegaT or more (750 Ohm since FR4).
+     - ``ac`` at the three corners with a1 and alpha_ladder extracted, and the
+       rows tap_pole and a1_second_pole.
    * - DR5
      - high
      - With omega1 = omega2/11, codes 5, 6 and 7 give r = 0.21, 0.25 and
@@ -105,8 +105,9 @@ the entry in ``signoff/pending`` is named.
      - With 15 % overshoot the rising step reaches 0.92 V, leaving 0.15 V on
        A2's output PMOS at ff, 85 C, 1.08 V with bcs passives.
      - Output PMOS sized for about 0.1 V of saturation voltage at slow_cold.
-     - ``step`` at slow_cold and fast_hot. The crossing at 1.08 V is pending
-       (``crossings``).
+     - ``step`` at the three corners with the row output_source_saturated,
+       and at the crossing ff, 85 C, 1.08 V, bcs (53 mV above saturation at
+       the settled 0.85 V, doc/crossings.rst).
    * - DR11
      - medium
      - BIAS_CYCLES = 25 waits exactly the 500 ns that bias_start allows.
@@ -146,8 +147,10 @@ the entry in ``signoff/pending`` is named.
        extracted a1 and alpha_ladder netlists in place of their schematics,
        ``ac.peaking_db`` from the schematic, and a missing extraction fails
        the bench.
-     - Not built: the rows bandwidth and settling stay pending until the
-       layouts exist (pending ``layout_a1`` and ``layout_alpha_ladder``).
+     - Every bench of ``signoff/schkomp.toml`` simulates a1 and alpha_ladder
+       from their extraction, peaking included, and a bench fails when an
+       extraction is missing (tried with the ladder's GDS removed: ``tap``
+       reported the missing file and gave no value).
 
 First cut and revision
 ----------------------
@@ -178,8 +181,11 @@ First cut and revision
      - Noise was 28.7 nV/rtHz at tt against the 25 stretch row, 85 % of it
        from A1, because below omegaZ the summing node follows A1.
      - A1 carries A2's tail source and pair, its Miller capacitor grows to
-       4.6 pF to hold omega1/omega2, and its mirror degeneration halves.
-     - Stretch row noise at the three corners, row omega_ratio.
+       4.6 pF to hold omega1/omega2, and its mirror degeneration halves. The
+       bias core is four units wide, which halves its share of the noise
+       through A1's tail and output sources.
+     - Stretch row noise at the three corners (21.6 to 23.0 nV/rtHz), row
+       omega_ratio.
    * - FR3
      - high
      - With no mismatch the offset was -3.98 mV at fast_hot and +1.55 mV at
@@ -256,6 +262,60 @@ First cut and revision
      - A1 at A2's tail current raises its current and Miller capacitor.
      - Current and area budgets restated.
      - Row power at tt, the drawn a1's area (``signoff/a1.toml``).
+
+Crossings of the revised circuit
+--------------------------------
+
+``make crossings`` ran each block's shortest bench at the crossings with a1
+and alpha_ladder extracted (doc/crossings.rst). Every locked row holds
+there. The cases below fall outside a project row, a budget or the noise
+stretch row, and each stays open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - CX1
+     - low
+     - Slow devices with bcs passives at -40 C: the tap pole is 5.7 omegaT,
+       because the tap gate's NMOS is weakest there while A2's
+       gain-bandwidth is at its highest (229 MHz).
+     - None yet. Peaking is 0.80 dB and settling 97 ns there, and a wider
+       gate adds junction capacitance on the tap at the other corners.
+     - ``tap`` in the crossings run (``crossing_tap_pole``).
+   * - CX2
+     - low
+     - Same crossing: A1's second pole is 28.5 times its gain-bandwidth.
+     - None yet. pm_a1 is 106 degrees and the composite margin holds.
+     - ``loop_a1`` in the crossings run (``crossing_a1_second_pole``).
+   * - CX3
+     - low
+     - Fast devices with wcs passives at 85 C: omega1/omega2 is 0.0720,
+       below 0.0733, which puts r at 0.196.
+     - None. The ratio spans 0.0720 to 0.0816 over the eight corners, wider
+       than the window, so no Miller capacitor fits both ends. Peaking is
+       0.88 dB and settling 146 ns there.
+     - ``loop_a1`` in the crossings run (``crossing_omega_ratio``).
+   * - CX4
+     - medium
+     - At slow_hot and with slow devices and bcs passives at -40 C, the tail
+       sources of A1 and A2 run 24 and 64 mV into triode, where the line
+       replicas raise the tail current.
+     - Halved at slow_hot by a reference diode that lets vr fall with
+       temperature. The rest costs the slow_cold gain-bandwidth or A1's
+       current (doc/failures.rst).
+     - ``loop_a2`` in the crossings run (``crossing_tail_headroom``).
+   * - CX5
+     - low
+     - At slow_hot the noise reads 27.0 nV/rtHz against the 25 nV/rtHz
+       stretch goal, mostly from A1's pair.
+     - None. The stretch row gates nothing and holds at the three corners.
+     - ``noise`` in the crossings run (``crossing_noise``).
 
 The plan's own observations stand as written. Against A2 alone at the same
 gain, the composite gives about 1.4 times the bandwidth and settles about

@@ -199,6 +199,43 @@ Tap wiring of alpha_ladder
    the outer strips and the bus moved clear, the tap carries 10.5 fF and
    the ratio is 11.0 (``tap`` with the extracted ladder).
 
+Wire loads left in the a1 schematic
+   LVS refused the first a1 because its schematic still held the estimated
+   wire loads, which cannot be drawn. They were removed, and the extraction
+   now carries 17 to 25 fF on o1, d1, tail and n7 where the estimates had 5
+   to 10 fF.
+
+Small via pads in a1
+   Lone via pads on the gate contacts of the tail and output sources were
+   under the 0.09 um2 of M1.d (21 places). Each has a 0.5 by 0.21 um Metal1
+   pad.
+
+Buried layer beside a widened N-well
+   The kit's deck draws its own buried layer under an N-well wider than
+   about 3 um. The well extension of a1's enable switches did so 0.16 um
+   from an ntap1's buried layer (NBL.b). That ntap sits inside the
+   generated region now.
+
+Notch under the vdda rail
+   A 0.175 um notch between a source stub and an ntap1's Metal1 broke M1.b
+   twice. The rail extends 0.1 um down over it.
+
+Coupling between d1 and o1
+   Adjacent d1 and o1 tracks coupled 9.2 fF, which cost about 1 in A1's
+   second pole over its gain-bandwidth at fast_hot, about three times the
+   effect of the same capacitance to ground because the mirror feeds it
+   back. The out track runs between them and the coupling is 2.1 fF.
+
+GDS written to a temporary name
+   KLayout could not guess the format of a file ending in .part. The
+   scripts set GDS2 explicitly.
+
+Probe by device name on an extracted cell
+   ``loop_a1`` read A1's tail margin from ``@n.xdut.xm5``, and every run
+   with the extracted a1 stopped, because extraction renumbers the devices.
+   The probe was removed; A1's tail source is a copy of A2's, whose margin
+   ``loop_a2`` prints.
+
 Sequencer and wake bench
 ------------------------
 

@@ -10,7 +10,7 @@ xoffp pg en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 xoffn o1 enb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input stage, a2's tail source and pair
-* 69 mv above saturation at slow_cold, drawn as two 50u ng=10 halves on either side of xm7
+* 38 mv above saturation at slow_cold, drawn as two 50u ng=10 halves on either side of xm7
 xm5a tail pg vdda vdda sg13_lv_pmos w=50u l=0.5u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
 xm5b tail pg vdda vdda sg13_lv_pmos w=50u l=0.5u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
 * each pair device is two ng=2 halves in common centroid (22.4u ng=4 in all)
@@ -21,8 +21,8 @@ xm2b o1 inp tail tail sg13_lv_pmos w=11.2u l=0.7u ng=2 ad=2.128p as=3.808p pd=11
 
 * mirror
 * 0.4u long, because at 0.5u the second pole fell to 30 times the gain-bandwidth at fast_hot.
-* 24u wide for an offset sigma of 1.37 mv at tt (1.47 mv at 19.2u), drawn as 12u ng=2 halves
-* interdigitated with xm6
+* 24u wide for an offset sigma of 1.37 mv at tt on the schematic (1.47 mv at 19.2u, 30 samples),
+* drawn as 12u ng=2 halves interdigitated with xm6
 xm3a d1 d1 s3 vssa sg13_lv_nmos w=12u l=0.4u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 xm3b d1 d1 s3 vssa sg13_lv_nmos w=12u l=0.4u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 xm4a o1 d1 s4 vssa sg13_lv_nmos w=12u l=0.4u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
@@ -33,7 +33,7 @@ xr4 s4 vssa vssa rppd w=2u l=11.92u
 
 * output stage
 * xm6 with xr6a and xr6b is xm4 at twice its width and current, so o1 follows d1 over the
-* corners. Its drain sits 84 mv above saturation at fast_hot.
+* corners. Its drain sits 97 mv above saturation at fast_hot.
 xm6a out o1 s6 vssa sg13_lv_nmos w=12u l=0.4u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 xm6b out o1 s6 vssa sg13_lv_nmos w=12u l=0.4u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 xm6c out o1 s6 vssa sg13_lv_nmos w=12u l=0.4u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
@@ -48,10 +48,10 @@ xm7b n7 pg vdda vdda sg13_lv_pmos w=50u l=0.5u ng=10 ad=9.5p as=11p pd=53.8u ps=
 xm8 out inp n7 n7 sg13_lv_pmos w=44.8u l=0.7u ng=8 ad=8.512p as=10.192p pd=47.84u ps=59.64u
 
 * compensation
-* 2.0k puts a left-half-plane zero near 50 mhz, which holds the second pole at 34 times the
-* gain-bandwidth at fast_hot (31.6 times at 1.8k).
+* 2.0k puts a left-half-plane zero near 50 mhz, which holds the second pole at 32 times the
+* gain-bandwidth at fast_hot when extracted (31.6 times at 1.8k on the schematic).
 xrz o1 cz vssa rppd w=2u l=15.5u
-* 4.6 pf gives w1/w2 of 0.0755 to 0.0803 over the corners. When the bias or a2 moves w2,
+* 4.6 pf gives w1/w2 of 0.0751 to 0.0808 over the corners. When the bias or a2 moves w2,
 * this is the one value to scale.
 xcc cz out cap_cmim w=55.4u l=55.4u
 .ends a1

@@ -50,7 +50,7 @@ xc4 pbias2 nc n4 vssa sg13_lv_nmos w=24u l=0.5u ng=6 ad=4.56p as=5.76p pd=26.28u
 * the inputs' 0.35 V at slow_cold, so xp4 runs at 0.08 V and the tail gets 73 ua against the 65 ua
 * of an exact replica (spread 1.45 against 1.55). There the tail moves about 0.3 % a millivolt of vr.
 * At tt xp4 has 0.28 V against the tail's 0.31 V, and at fast_hot xq4 is in triode. The same offset
-* starves the tails wherever they are already short of headroom: at ss and 85 C the tail gets 104 ua
+* pushes the tails further into triode where they are short of headroom: at ss and 85 C the tail gets 104 ua
 * (97 ua with an exact replica), 24 mV into triode, and at ss and -40 C with bcs passives 149 ua
 * (89 ua), 64 mV into triode. Only an exact replica keeps the latter saturated, at the cost of the
 * spread.
