@@ -48,23 +48,14 @@ xsample_held_p vout_held 0 sample_held vdda sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.
 xsample_held_c sample_held 0 cap_cmim w=36.5u l=36.5u
 
 * a2 as in its own loop bench, for omegat
-xbias_a2 on pbias1_a2 pbias2_a2 vdda 0 bias
-xladder_a2 vref vref tap_a2 0 0 0 0 0 on 0 0 0 0 0 vdda 0 alpha_ladder
-xa2_loop tap_a2 vout_a2 aout_a2 on pbias2_a2 vdda 0 a2
-vprobe aout_a2 vout_a2 dc 0 ac 1
-iprobe 0 aout_a2 dc 0 ac 0
-rsource_a2 vref vin_a2 50
-xfeedback_a2 vin_a2 sum_a2 vout_a2 0 vdda 0 feedback
-csum_a2 sum_a2 0 60f
-xsample_a2_n vout_a2 vdda sample_a2 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xsample_a2_p vout_a2 0 sample_a2 vdda sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-xsample_a2_c sample_a2 0 cap_cmim w=36.5u l=36.5u
+.include benches/a2_loop.inc
 
 .control
 set num_threads=1
+alter vprobe_a2 acmag=1
 ac dec 50 1k 10g
-alter vprobe acmag=0
-alter iprobe acmag=1
+alter vprobe_a2 acmag=0
+alter iprobe_a2 acmag=1
 ac dec 50 1k 10g
 
 * tap pole, -3 dB against the tap's low-frequency share of v1
@@ -76,7 +67,7 @@ meas ac tap_pole_hz when tap_relative=0.70711 fall=1
 
 * a2 loop gain from the two tian runs, gain-bandwidth a decade below the unity crossing
 setplot ac2
-let loop_a2 = -1 / (1 - 1 / (2 * (ac1.i(vprobe) * v(aout_a2) - ac1.v(aout_a2) * i(vprobe)) + ac1.v(aout_a2) + i(vprobe)))
+let loop_a2 = -1 / (1 - 1 / (2 * (ac1.i(vprobe_a2) * v(aout_a2) - ac1.v(aout_a2) * i(vprobe_a2)) + ac1.v(aout_a2) + i(vprobe_a2)))
 let magnitude_a2 = mag(loop_a2)
 meas ac unity_a2_hz when magnitude_a2=1 fall=1
 let below_a2 = unity_a2_hz / 10
