@@ -217,11 +217,11 @@ First cut and revision
      - medium
      - At slow_cold nine benches found their operating point only through
        ngspice's transient fallback.
-     - The cause was the solver's homotopy with the first bias. With the
-       rebuilt bias no bench of the three corners falls back except
-       ``tap`` at slow_cold, whose fallback point equals the point that a
-       second operating-point run converges to within 0.23 uV (see
-       doc/failures.rst).
+     - The cause is the solver's homotopy, not the circuit. The one-unit
+       PMOS-pair core converged directly, and the four-unit core kept for
+       noise brings the fallback back at slow_cold in ten benches. Seeded
+       with the fallback point, Newton converges at once to within 3.3 uV
+       of it on every node and 0.11 uV on vout (doc/failures.rst).
      - The run logs of every bench.
    * - FR7
      - high

@@ -173,11 +173,19 @@ Operating point at slow_cold
    it, and seeded with the bias nodes alone, gmin stepping reached the same
    point within 1.9 uV, so the point was a true solution that the homotopy
    missed. The first bias converged alone, and A2 with an ideal pbias2
-   converged too. With the rebuilt bias no bench of the three corners falls
-   back except ``tap`` at slow_cold, which carries three copies of the
-   amplifiers. There a second operating-point run started from the fallback
-   point converges by gmin stepping to within 0.23 uV of it on every node
-   (1,643 nodes compared, scratch copy of the deck).
+   converged too. The one-unit PMOS-pair core converged directly at every
+   corner, but the four-unit core that the noise needs brings the fallback
+   back at slow_cold in ac, step, offset, noise, ratio, power, loop_a1,
+   loop_a2, loop_composite and tap (with the one-unit core and the same a1,
+   offset and ac converge directly; with the four-unit core and the first
+   a1 they fall back). It is the solver again: with every node voltage of
+   the fallback point given as a .nodeset, Newton converges at once in the
+   ac and loop_a2 decks with a1 and the ladder extracted, and the converged
+   point lies within 3.3 uV of the fallback point on every node (0.01 uV
+   on the summing node, 0.11 uV on vout) once the floating rppd body nodes
+   of the extraction are left out (scratch copies of the decks). The
+   fallback points of the other decks agree with a second fallback run
+   within 5 nV. The four-unit core is kept for its noise.
 
 Layout
 ------

@@ -11,7 +11,7 @@ xladder v1 vref tap sel1_b sel2_b sel3_b sel4_b sel5_b sel6_b sel7_b sel8_b sel9
 xa2 tap sum aout en_amp_b pbias2 vdda vssa a2
 xfeedback vin sum vout clamp_b vdda vssa feedback
 
-* wire loads
+* wire loads between the blocks, estimated; the drawn cells carry their own wiring
 xw_sum sum vssa cparasitic c=15f
 xw_v1 v1 vssa cparasitic c=20f
 xw_tap tap vssa cparasitic c=10f
