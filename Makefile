@@ -21,14 +21,13 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$@ -r $< || { rm -f $@; exit 1; }
 
-# every bench of the whole circuit at the typical corner
+# every bench of the whole circuit at the typical corner, side by side, then the results table
+JOBS ?= $(shell nproc)
+
 typical: build
-	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/schkomp.toml $$bench --corner tt > build/typical.log 2>&1; \
-	  status=$$?; grep -v '^Not a sign-off' build/typical.log; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	@$(SIGNOFF) sim signoff/schkomp.toml $(BENCHES) --corner tt -j $(JOBS) --out build/typical > build/typical.log 2>&1; \
+	  status=$$?; grep -v '^Not a sign-off' build/typical.log | grep -v '^row '; echo; \
+	  cat build/typical/spec/table.md; exit $$status
 
 test: build signoff unit
 
