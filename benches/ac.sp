@@ -18,5 +18,21 @@ let gain = mag(v(vout) / v(vin))
 let fr = real(frequency)
 setscale fr
 wrdata ac.dat gain
+
+* codes 1 and 11 for the datasheet curves
+alterparam code=1
+reset
+ac dec 50 10k 2g
+let gain = mag(v(vout) / v(vin))
+let fr = real(frequency)
+setscale fr
+wrdata ac_code1.dat gain
+alterparam code=11
+reset
+ac dec 50 10k 2g
+let gain = mag(v(vout) / v(vin))
+let fr = real(frequency)
+setscale fr
+wrdata ac_code11.dat gain
 .endc
 .end

@@ -148,14 +148,17 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=0.5e-3)
     parser.add_argument("--margin-only", action="store_true",
                         help="a composite loop, whose gain-bandwidth and second pole mean nothing")
-    parser.add_argument("files", nargs="*", help="loop data files, loop*.dat")
+    parser.add_argument("files", nargs="*", help="ac*.dat for ac, loop*.dat for loop")
     args = parser.parse_intermixed_args(argv)
     try:
         if args.kind == "ac":
-            data = read_columns(os.path.join(args.dir, "ac.dat"), 2)
-            bw, peaking = bandwidth(data[:, 0], data[:, 1])
-            print(f"bw_mhz = {bw / 1e6:.4f}")
-            print(f"peaking_db = {peaking:.4f}")
+            # ac_code1.dat gives bw_mhz_code1
+            for name in args.files or ["ac.dat"]:
+                suffix = os.path.splitext(name)[0][len("ac"):]
+                data = read_columns(os.path.join(args.dir, name), 2)
+                bw, peaking = bandwidth(data[:, 0], data[:, 1])
+                print(f"bw_mhz{suffix} = {bw / 1e6:.4f}")
+                print(f"peaking_db{suffix} = {peaking:.4f}")
         elif args.kind == "ratio":
             composite = read_columns(os.path.join(args.dir, "ac.dat"), 2)
             alone = read_columns(os.path.join(args.dir, "ac_a1.dat"), 2)

@@ -180,3 +180,19 @@ def test_garbled_file_fails(tmp_path):
 def test_short_row_fails(tmp_path):
     (tmp_path / "step.dat").write_text("0 0.35 0.35\n1e-9 0.35\n2e-9 0.35 0.35\n")
     assert measure.main(["step", "--dir", str(tmp_path)]) == 1
+
+
+def test_each_ac_file_gets_its_own_figures(tmp_path, capsys):
+    freq = np.logspace(4, 9, 2000)
+    for name, f0 in (("ac.dat", 20e6), ("ac_code1.dat", 10e6)):
+        np.savetxt(tmp_path / name, np.column_stack([freq, second_order(freq, f0, 0.7071)]))
+    assert measure.main(["ac", "--dir", str(tmp_path), "ac.dat", "ac_code1.dat"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["bw_mhz"]) == pytest.approx(20.0, rel=2e-3)
+    assert float(figures["bw_mhz_code1"]) == pytest.approx(10.0, rel=2e-3)
+
+
+def test_missing_ac_file_of_a_code_fails(tmp_path):
+    freq = np.logspace(4, 9, 2000)
+    np.savetxt(tmp_path / "ac.dat", np.column_stack([freq, second_order(freq, 20e6, 0.7071)]))
+    assert measure.main(["ac", "--dir", str(tmp_path), "ac.dat", "ac_code11.dat"]) == 1
