@@ -3,8 +3,16 @@ RTL_GOAL := $(.DEFAULT_GOAL)
 
 RTL_BUILD := build/rtl
 RTL_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+RTL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL_IVERILOG := iverilog -g2012
+RTL_PYTHON := $(or $(PYTHON),python3)
 RTL_SEQUENCER := rtl/wake_seq.sv $(RTL_BUILD)/sg13g2_lgcp_1.v $(RTL_CELLS)/sg13g2_udp.v
+
+# gate-level sequencer of the reset test
+# Both can be pointed at the flow's netlist and its cell models. A netlist
+# with no rule to make it stops the reset test rather than being skipped.
+GATES_NETLIST := $(RTL_BUILD)/wake_seq_synth.v
+GATES_CELLS := $(RTL_BUILD)/sg13g2_stdcell_functional.v $(RTL_CELLS)/sg13g2_udp.v
 
 .PHONY: cosim wake_seq_tb logic_bench reset_test
 
@@ -14,11 +22,34 @@ wake_seq_tb: $(RTL_BUILD)/wake_seq_tb.vvp
 	vvp -n $<
 
 # command benches of the sign-off: each prints its one figure
-logic_bench: $(RTL_BUILD)/wake_seq_tb.vvp
-	@vvp -n $< | grep -E '^(FAIL|failures = )'
+# Each testbench ends with a non-zero status exactly when its count is not
+# zero. The rule checks that pairing and then exits 0, so the row judges the
+# figure; a run with no count, or a status that disagrees with it, fails the
+# rule and prints no figure.
+RTL_COUNT = count=$$(sed -n 's/^$(1) = \([0-9][0-9]*\)$$/\1/p' $(2)); \
+  case "$$status:$$count" in \
+    0:0 | [1-9]*:[1-9]*) ;; \
+    *) echo "$(2): status $$status with '$(1) = $$count'"; exit 1 ;; \
+  esac
 
-reset_test: $(RTL_BUILD)/wake_seq_reset.vvp
-	@vvp -n $< | grep -E '^(unknown|unknowns = )'
+logic_bench: $(RTL_BUILD)/wake_seq_tb.vvp
+	@log=$(RTL_BUILD)/wake_seq_tb.log; \
+	vvp -n $< > $$log 2>&1; status=$$?; \
+	grep -E '^FAIL' $$log; \
+	$(call RTL_COUNT,failures,$$log); \
+	echo "failures = $$count"
+
+# The RTL and the netlist are counted apart and summed as the figure.
+reset_test: $(RTL_BUILD)/wake_seq_reset_rtl.vvp $(RTL_BUILD)/wake_seq_reset_gates.vvp
+	@total=0; \
+	for view in rtl gates; do \
+	  log=$(RTL_BUILD)/wake_seq_reset_$$view.log; \
+	  vvp -n $(RTL_BUILD)/wake_seq_reset_$$view.vvp > $$log 2>&1; status=$$?; \
+	  grep -E '^unknown ' $$log | sed "s/^/$$view: /"; \
+	  $(call RTL_COUNT,unknowns,$$log); \
+	  echo "unknowns_$$view = $$count"; total=$$((total + count)); \
+	done; \
+	echo "unknowns = $$total"
 
 # Icarus rejects the ifnone paths in the specify blocks of other cells in the
 # kit's file, so the clock gate alone is cut out of it into the build folder.
@@ -28,13 +59,33 @@ $(RTL_BUILD)/sg13g2_lgcp_1.v: $(RTL_CELLS)/sg13g2_stdcell.v
 	grep -q '^endmodule' $@.tmp
 	mv $@.tmp $@
 
+$(RTL_BUILD)/sg13g2_stdcell_functional.v: $(RTL_CELLS)/sg13g2_stdcell.v scripts/strip_specify.py
+	$(RTL_PYTHON) scripts/strip_specify.py $< $@
+
+$(RTL_BUILD)/wake_seq_expected.svh: doc/settling.rst scripts/settle_table.py
+	$(RTL_PYTHON) scripts/settle_table.py $< $@
+
+# development netlist on the kit's typical cells, the clock gate kept
+$(RTL_BUILD)/wake_seq_synth.v: rtl/wake_seq.sv
+	mkdir -p $(@D)
+	yosys -q -l $@.log -p "read_liberty -lib $(RTL_LIBERTY); read_slang $<; \
+	  hierarchy -check -top wake_seq; synth -top wake_seq; \
+	  dfflibmap -liberty $(RTL_LIBERTY); abc -liberty $(RTL_LIBERTY); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  opt_clean; check -assert; write_verilog -noattr -noexpr $@.tmp"
+	grep -q 'sg13g2_lgcp_1' $@.tmp
+	mv $@.tmp $@
+
 $(RTL_BUILD)/wake_seq_cosim.vvp: rtl/wake_seq_cosim.sv $(RTL_SEQUENCER)
 	$(RTL_IVERILOG) -s wake_seq_cosim -o $@ $^
 
-$(RTL_BUILD)/wake_seq_tb.vvp: tests/cases/wake_seq_tb.sv $(RTL_SEQUENCER)
-	$(RTL_IVERILOG) -s wake_seq_tb -o $@ $^
+$(RTL_BUILD)/wake_seq_tb.vvp: tests/cases/wake_seq_tb.sv $(RTL_SEQUENCER) $(RTL_BUILD)/wake_seq_expected.svh
+	$(RTL_IVERILOG) -I $(RTL_BUILD) -s wake_seq_tb -o $@ $(filter-out %.svh,$^)
 
-$(RTL_BUILD)/wake_seq_reset.vvp: tests/cases/wake_seq_reset.sv $(RTL_SEQUENCER)
+$(RTL_BUILD)/wake_seq_reset_rtl.vvp: tests/cases/wake_seq_reset.sv $(RTL_SEQUENCER)
+	$(RTL_IVERILOG) -s wake_seq_reset -o $@ $^
+
+$(RTL_BUILD)/wake_seq_reset_gates.vvp: tests/cases/wake_seq_reset.sv $(GATES_NETLIST) $(GATES_CELLS)
 	$(RTL_IVERILOG) -s wake_seq_reset -o $@ $^
 
 .DEFAULT_GOAL := $(RTL_GOAL)

@@ -60,7 +60,10 @@ module wake_seq #(
   logic clear_n;
   logic en_meta, en_sync;
 
-  assign clear_n = rst_n & en;
+  // The clear is an always_comb rather than an assign because always_comb
+  // runs once after every always_ff is waiting, so a clear that is low from
+  // power-up still reaches the flops as an edge in simulation.
+  always_comb clear_n = rst_n & en;
 
   sg13g2_lgcp_1 clock_gate (.GCLK(gclk), .CLK(clk), .GATE(en));
 
@@ -78,12 +81,13 @@ module wake_seq #(
   state_t state, next;
   logic [3:0] sample;
   logic [7:0] count, next_count;
-  logic take_sample;
+  logic take_sample, agreed;
 
   always_comb begin
     next = state;
     next_count = count;
     take_sample = 1'b0;
+    agreed = 1'b0;
     case (state)
       OFF: begin
         if (en_sync) begin
@@ -95,6 +99,7 @@ module wake_seq #(
         if (alpha == sample) begin
           next = BIAS;
           next_count = 8'(BIAS_CYCLES - 1);
+          agreed = 1'b1;
         end else begin
           take_sample = 1'b1;
         end
@@ -143,10 +148,12 @@ module wake_seq #(
       en_amp  <= next == AMP || next == SETTLE || next == READY;
       clamp   <= !(next == SETTLE || next == READY);
       ready   <= next == READY;
-      if (take_sample) begin
-        sample    <= alpha;
-        sel       <= 11'd1 << (decode(alpha) - 4'd1);
-        alpha_err <= !valid_code(alpha);
+      if (take_sample) sample <= alpha;
+
+      // tap from the agreed code, never from the pins of the same edge
+      if (agreed) begin
+        sel       <= 11'd1 << (decode(sample) - 4'd1);
+        alpha_err <= !valid_code(sample);
       end
     end
   end
