@@ -70,8 +70,8 @@ module wake_seq_tb;
     return {enables, expected_alpha_err(code), expected_sel(code)};
   endfunction
 
-  // Follows a burst that started 3 ns after a clock edge, checking the outputs
-  // after every edge. With stop_edge set, en or rst_n falls 4 ns after that
+  // Follows a burst that started 3 ns after a clock edge with alpha at code,
+  // checking the outputs after every edge. With stop_edge set, en or rst_n falls 4 ns after that
   // edge, and OFF must follow at once; otherwise the burst runs to READY and
   // ends with en falling.
   task automatic follow(input logic [3:0] code, input int stop_edge, input bit stop_by_reset,
@@ -92,6 +92,9 @@ module wake_seq_tb;
       if (en_amp === 1'b1 && amp_edge < 0) amp_edge = edges;
       if (clamp === 1'b0 && release_edge < 0) release_edge = edges;
       if (ready === 1'b1 && ready_edge < 0) ready_edge = edges;
+
+      // pins moving in a burst take effect at the next burst
+      if (edges == BIAS_EDGE) alpha = ~code;
     end
 
     if (stop_edge == 0) begin
@@ -166,12 +169,12 @@ module wake_seq_tb;
       burst(4'd1, stops[i]);
       burst(4'd9);
       burst(4'd1, stops[i], 1'b1);
+      alpha = 4'd1;
       @(posedge clk) #3 rst_n = 1'b1;
       follow(4'd1, 0, 1'b0, "code 1 from the release of rst_n");
     end
 
     // rst_n falling in READY
-    alpha = 4'd11;
     burst(4'd11, RELEASE_EDGE + expected_settle(4'd11) + 2, 1'b1);
     en = 1'b0;
     #5 rst_n = 1'b1;
