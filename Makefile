@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell awk '/^\[\[bench\]\]/ {take = 1; next} take && /^name = / {gsub(/"/, "", $$3); print $$3; take = 0}' signoff/schkomp.toml)
 
-.PHONY: all build layout pictures typical test signoff unit wake-sweep crossings clean
+.PHONY: all build layout pictures typical test signoff unit wake-sweep sweep crossings clean
 
 all: typical
 
@@ -44,6 +44,11 @@ unit:
 # every alpha code over the three corners, outside CI (a few minutes on 8 cores)
 wake-sweep: build
 	scripts/wake_sweep.sh
+
+# every alpha code over the three corners on the real-number model, outside CI; writes
+# build/sweep/sweep.csv, doc/sweep.rst and doc/settling.rst
+sweep: build
+	$(PYTHON) scripts/model_sweep.py
 
 # datasheet curves from the last sign-off run and pictures of the drawn cells, outside CI
 pictures: layout
