@@ -26,8 +26,10 @@ module schkomp_model #(
   parameter real rf_over_rin = 4.0,
   parameter real rclamp_over_rin = 0.14,
 
-  // wake: bias start to 2 % of its current
+  // wake: bias start to 2 % of its current, and each amplifier's output kick when enabled
   parameter real bias_start = 40e-9,
+  parameter real kick1 = 0.0,
+  parameter real kick2 = 0.0,
 
   // integration step in ns
   parameter real step = 0.01
@@ -49,6 +51,7 @@ module schkomp_model #(
   real x1 = 0.0, x2 = 0.0, w1 = 0.0, w2 = 0.0, vtap = 0.0, s = 0.0;
   real v1 = 0.0, y = 0.0;
   real bias = 0.0;
+  logic running = 1'b0;
 
   // alpha decode; no tap or two taps leave a at zero and raise sel_err
   always @(sel) begin
@@ -93,6 +96,16 @@ module schkomp_model #(
     s = s + (target - s) * lag(pole_sum * g_total / (1.0 + 1.0 / rf_over_rin));
 
     if (en_amp && en_bias) begin
+      // The Miller capacitor holds its power-down charge while the second-stage gate rises
+      // to its operating point, so the output jumps by that much when the amplifier starts.
+      if (!running) begin
+        x1 = kick1;
+        w1 = kick1;
+        x2 = y + kick2;
+        w2 = x2;
+        running = 1'b1;
+      end
+
       // gain-bandwidth and slew follow the bias current
       rate = bias * (omega1 * (0.0 - s) - omega1 / gain1 * x1);
       x1 = x1 + limit(rate, bias * slew1) * dt;
@@ -104,6 +117,8 @@ module schkomp_model #(
       w2 = w2 + (x2 - w2) * lag(pole2);
       y = pole2 / zero2 * x2 + (1.0 - pole2 / zero2) * w2;
     end else begin
+      running = 1'b0;
+
       // outputs off: the ladder pulls v1 to vref, and rf with rin pull vout to vin
       x1 = 0.0;
       w1 = 0.0;

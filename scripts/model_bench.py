@@ -28,6 +28,7 @@ DECKS = [
     ("loops", "benches/loop_a1.sp", "benches/model_loops.inc"),
     ("tap", "benches/tap.sp", "benches/model_sum.inc"),
     ("bias_start", "benches/bias_start.sp", None),
+    ("enable", "benches/model_enable.sp", None),
     ("ac", "benches/ac.sp", None),
 ]
 
@@ -113,6 +114,7 @@ def parameters(folder, figures):
     sum_gain, sum_pole_hz, rclamp_over_rin = need(figures["tap"], "tap", "sum_gain",
                                                   "sum_pole_hz", "rclamp_over_rin")
     (start_ns,) = need(figures["bias_start"], "bias_start", "start_ns")
+    kick1, kick2 = need(figures["enable"], "enable", "kick1", "kick2")
     # the tap is checked against its ratio, which the model takes as alpha / 11
     if abs(tap_gain / (DATASHEET_CODE / 11) - 1) > 0.02:
         raise MeasureError(f"tap gain {tap_gain:.4f} is not {DATASHEET_CODE}/11")
@@ -141,6 +143,8 @@ def parameters(folder, figures):
         "pole_tap": 2 * math.pi * tap_pole_mhz * 1e6,
         "rclamp_over_rin": rclamp_over_rin,
         "bias_start": start_ns * 1e-9,
+        "kick1": kick1,
+        "kick2": kick2,
     }
 
 
@@ -186,6 +190,8 @@ def main():
     print(f"tap_pole_over_omegat = {params['pole_tap'] / omega_t:.3f}")
     print(f"slew2_v_per_us = {params['slew2'] / 1e6:.2f}")
     print(f"bias_start_ns = {params['bias_start'] * 1e9:.2f}")
+    print(f"kick1_mv = {params['kick1'] * 1e3:.1f}")
+    print(f"kick2_mv = {params['kick2'] * 1e3:.1f}")
     return 0
 
 

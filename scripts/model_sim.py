@@ -5,8 +5,8 @@ import subprocess
 
 import numpy as np
 
+import model_measure  # puts benches/ on the path for measure
 import measure
-import model_measure
 from measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,7 +19,7 @@ SOURCES = [
 ]
 PARAMETERS = ["omega1", "omega2", "gain1", "gain2", "pole1", "zero1", "pole2", "zero2",
               "slew1", "slew2",
-              "pole_sum", "pole_tap", "rclamp_over_rin", "bias_start"]
+              "pole_sum", "pole_tap", "rclamp_over_rin", "bias_start", "kick1", "kick2"]
 BAND = 0.5e-3
 FREQ = np.logspace(5, 9, 401)
 

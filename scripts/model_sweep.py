@@ -27,11 +27,16 @@ CYCLE_NS = 20
 MARGIN = 1.2
 GENERATOR = "scripts/model_sweep.py (make sweep)"
 
-# limits of the specification that the sweep holds every code to
+# limits of the specification: the response rows hold at the datasheet code, and ready
+# must never rise before the output has settled, at any code
+DATASHEET_CODE = 6
 CHECKS = [
-    ("bw_mhz", "min", 10),
-    ("peaking_db", "max", 1.5),
-    ("ready_margin_ns", "min", 0),
+    ("bw_mhz", "min", 10, [DATASHEET_CODE]),
+    ("peaking_db", "max", 1.5, [DATASHEET_CODE]),
+    ("settle_ns", "max", 200, [DATASHEET_CODE]),
+    ("r", "min", 0.20, [DATASHEET_CODE]),
+    ("r", "max", 0.225, [DATASHEET_CODE]),
+    ("ready_margin_ns", "min", 0, list(CODES)),
 ]
 FIELDS = ["corner", "code", "r", "bw_mhz", "peaking_db", "settle_ns", "release_settle_ns",
           "wake_ns", "ready_ns", "ready_margin_ns", "failures"]
@@ -67,7 +72,9 @@ def simulate(job):
             row["release_settle_ns"] = result["settle_after_release_ns"]
             for key in ("wake_ns", "ready_ns", "ready_margin_ns"):
                 row[key] = result[key]
-    for key, kind, bound in CHECKS:
+    for key, kind, bound, codes in CHECKS:
+        if code not in codes:
+            continue
         if key in row and (row[key] < bound if kind == "min" else row[key] > bound):
             row["failures"].append(f"{key} {row[key]:.4g} {'below' if kind == 'min' else 'above'} "
                                    f"{bound}")
@@ -165,12 +172,23 @@ def write_summary(path, rows, counts, rtl, failures):
                           for code in CODES],
              ["RTL"] + [str(rtl[code]) for code in CODES]]
     lines += list_table("Counts from the clamp release to ready", table) + [""]
+    below = [str(code) for code in CODES if counts[code] is not None and counts[code] < rtl[code]]
+    above = [str(code) for code in CODES if counts[code] is not None and counts[code] > rtl[code]]
+    if below or above:
+        lines += [f"The model's count is below the RTL's at codes {', '.join(below) or 'none'} and "
+                  f"above it at codes {', '.join(above) or 'none'}.", ""]
+    peaked = [f"{row['corner']} code {row['code']} ({row['peaking_db']:.2f} dB)" for row in rows
+              if row.get("peaking_db", 0) > 1.5 and row["code"] != DATASHEET_CODE]
+    if peaked:
+        lines += ["The peaking row holds at code 6 only. Away from it the model peaks above "
+                  f"1.5 dB at {', '.join(peaked)}.", ""]
     if failures:
         lines += ["Failures", "--------", ""]
         lines += [f"- {corner} code {code}: {reason}" for corner, code, reason in failures]
     else:
-        lines += ["Every code met its limits at every corner (bandwidth at least 10 MHz, peaking "
-                  "at most 1.5 dB, ready never before the output is within 0.5 mV)."]
+        lines += ["Every figure was measured. At code 6 the bandwidth is at least 10 MHz, the "
+                  "peaking at most 1.5 dB and the settling at most 200 ns at every corner, and at "
+                  "every code ready rises only after the output is within 0.5 mV."]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

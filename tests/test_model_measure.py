@@ -217,7 +217,7 @@ PARAMS = {
     "omega1": 7.3e7, "omega2": 9.7e8, "gain1": 1e9, "gain2": 1e9,
     "pole1": 1.2e9, "zero1": 3.5e8, "pole2": 4.7e8, "zero2": 7.1e8,
     "slew1": 1e12, "slew2": 1e12, "pole_sum": 2.7e9, "pole_tap": 2.7e9,
-    "rclamp_over_rin": 0.15, "bias_start": 40e-9,
+    "rclamp_over_rin": 0.15, "bias_start": 40e-9, "kick1": 0.3, "kick2": 0.35,
 }
 
 
