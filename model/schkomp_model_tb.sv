@@ -1,10 +1,5 @@
 `timescale 1ns / 1ps
 
-// +mode=ac    1 mV input step at the output's mid-swing, for the frequency response
-// +mode=step  0.5 V output step up at 1 us and down at 2.5 us, as the step bench
-// +mode=wake  the sequencer RTL wakes the model from power-down with the output
-//             stepping to 0.85 V
-// +code=N selects the tap (alpha pins in wake mode), +out=FILE takes the samples.
 module schkomp_model_tb;
 
   parameter real omega1 = 7.3e7;
@@ -91,6 +86,7 @@ module schkomp_model_tb;
     vref = vref_level;
     vin = vref;
 
+    // 1 mV input step at mid-swing
     if (mode == "ac") begin
       direct_sel = 11'd1 << (code - 1);
       direct_en_bias = 1'b1;
@@ -100,6 +96,7 @@ module schkomp_model_tb;
       #1500 file = $fopen(out, "w");
       #100 vin = vin - 1e-3;
       #4000 ;
+    // 0.5 V output step up at 1 us and down at 2.5 us
     end else if (mode == "step") begin
       direct_sel = 11'd1 << (code - 1);
       direct_en_bias = 1'b1;
@@ -109,6 +106,7 @@ module schkomp_model_tb;
       #1000 ramp(vref - 0.125 * 1.02, 1.0);
       #1499 ramp(vref, 1.0);
       #1499 ;
+    // the sequencer wakes the model from power-down, output stepping to 0.85 V
     end else if (mode == "wake") begin
       direct = 1'b0;
       alpha = 4'(code);

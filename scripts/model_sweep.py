@@ -174,9 +174,13 @@ def write_summary(path, rows, counts, rtl, failures):
     lines += list_table("Counts from the clamp release to ready", table) + [""]
     below = [str(code) for code in CODES if counts[code] is not None and counts[code] < rtl[code]]
     above = [str(code) for code in CODES if counts[code] is not None and counts[code] > rtl[code]]
-    if below or above:
-        lines += [f"The model's count is below the RTL's at codes {', '.join(below) or 'none'} and "
-                  f"above it at codes {', '.join(above) or 'none'}.", ""]
+    parts = []
+    if below:
+        parts.append(f"below the RTL's at codes {', '.join(below)}")
+    if above:
+        parts.append(f"above the RTL's at codes {', '.join(above)}")
+    if parts:
+        lines += [f"The model's count is {' and '.join(parts)}.", ""]
     peaked = [f"{row['corner']} code {row['code']} ({row['peaking_db']:.2f} dB)" for row in rows
               if row.get("peaking_db", 0) > 1.5 and row["code"] != DATASHEET_CODE]
     if peaked:
