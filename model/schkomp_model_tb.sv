@@ -88,6 +88,8 @@ module schkomp_model_tb;
 
     // 1 mV input step at mid-swing
     if (mode == "ac") begin
+      // ac and step start from running amplifiers, without the kick of an enable
+      dut.running = 1'b1;
       direct_sel = 11'd1 << (code - 1);
       direct_en_bias = 1'b1;
       direct_en_amp = 1'b1;
@@ -98,6 +100,7 @@ module schkomp_model_tb;
       #4000 ;
     // 0.5 V output step up at 1 us and down at 2.5 us
     end else if (mode == "step") begin
+      dut.running = 1'b1;
       direct_sel = 11'd1 << (code - 1);
       direct_en_bias = 1'b1;
       direct_en_amp = 1'b1;
