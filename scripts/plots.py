@@ -1,11 +1,12 @@
 """Datasheet curves from the last `signoff run signoff/schkomp.toml`.
 
-Reads the ac and step waveforms that the benches left in
-build/signoff/schkomp/spec and writes doc/ac_response.png and
-doc/step_response.png.
+Reads the waveforms and logs that the benches left in
+build/signoff/schkomp/spec and writes the PNG files under doc/.
 """
 
+import glob
 import os
+import re
 import sys
 
 import matplotlib
@@ -27,17 +28,23 @@ def load(bench, corner, name):
 
 
 def ac_response():
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=100, sharey=True)
     for corner in CORNERS:
         data = load("ac", corner, "ac.dat")
-        axis.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), label=corner)
-    axis.set_xlim(1e5, 1e9)
-    axis.set_ylim(-10, 16)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("gain (dB)")
-    axis.set_title("closed-loop response, code 6, a1 and ladder extracted")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend()
+        left.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), label=corner)
+    left.set_title("code 6 at the three corners")
+    for code, name in ((1, "ac_code1.dat"), (6, "ac.dat"), (11, "ac_code11.dat")):
+        data = load("ac", "tt", name)
+        right.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), label=f"code {code}")
+    right.set_title("codes 1, 6 and 11 at tt")
+    for axis in (left, right):
+        axis.set_xlim(1e5, 1e9)
+        axis.set_ylim(-10, 16)
+        axis.set_xlabel("frequency (Hz)")
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend()
+    left.set_ylabel("gain (dB)")
+    figure.suptitle("closed-loop response, a1 and ladder extracted")
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "ac_response.png"))
 
@@ -57,6 +64,42 @@ def step_response():
     figure.savefig(os.path.join(ROOT, "doc", "step_response.png"))
 
 
+def offset_histogram():
+    values = []
+    for log in sorted(glob.glob(os.path.join(RUNS, "offset", "tt_sample_*", "run.log"))):
+        with open(log) as handle:
+            found = re.search(r"^vos_mv\s*=\s*(\S+)", handle.read(), re.M)
+        if not found:
+            sys.exit(f"plots: no vos_mv in {log}")
+        values.append(float(found.group(1)))
+    if len(values) != 30:
+        sys.exit(f"plots: {len(values)} offset samples at tt, 30 expected")
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axis.hist(values, bins=np.arange(-6, 6.5, 0.5), edgecolor="black")
+    axis.set_xlabel("offset at the summing node (mV)")
+    axis.set_ylabel("samples")
+    axis.set_title(f"mismatch at tt, 30 samples, sigma {np.std(values, ddof=1):.2f} mV")
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "offset_histogram.png"))
+
+
+def noise_density():
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner in CORNERS:
+        data = load("noise", corner, "noise.dat")
+        axis.loglog(data[:, 0], 1e9 * data[:, 1] / 4, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise / 4 (nV/rtHz)")
+    axis.set_title("noise density from .noise, code 6")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "noise_density.png"))
+
+
 if __name__ == "__main__":
     ac_response()
     step_response()
+    offset_histogram()
+    noise_density()
