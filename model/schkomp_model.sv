@@ -31,6 +31,12 @@ module schkomp_model #(
   parameter real kick1 = 0.0,
   parameter real kick2 = 0.0,
 
+  // a rising output lifts a2's bias gate through its output source's gate-drain capacitance,
+  // so a2's current falls by droop2 per volt of rise and recovers through the enable switch
+  // with droop_tau (s)
+  parameter real droop2 = 0.0,
+  parameter real droop_tau = 150e-9,
+
   // integration step in ns
   parameter real step = 0.01
 ) (
@@ -51,6 +57,7 @@ module schkomp_model #(
   real x1 = 0.0, x2 = 0.0, w1 = 0.0, w2 = 0.0, vtap = 0.0, s = 0.0;
   real v1 = 0.0, y = 0.0;
   real bias = 0.0;
+  real droop = 0.0, y_last = 0.0;
   logic running = 1'b0;
 
   // alpha decode; no tap or two taps leave a at zero and raise sel_err
@@ -75,7 +82,7 @@ module schkomp_model #(
   endfunction
 
   real dt;
-  real u, g_feedback, g_total, target, rate;
+  real u, g_feedback, g_total, target, rate, rise;
 
   initial begin
     dt = step * 1e-9;
@@ -112,12 +119,19 @@ module schkomp_model #(
       w1 = w1 + (x1 - w1) * lag(pole1);
       v1 = pole1 / zero1 * x1 + (1.0 - pole1 / zero1) * w1;
       vtap = vtap + (a * v1 - vtap) * lag(pole_tap);
-      rate = bias * (omega2 * (vtap - s) - omega2 / gain2 * x2);
-      x2 = x2 + limit(rate, bias * slew2) * dt;
+      rate = bias * (1.0 - droop) * (omega2 * (vtap - s) - omega2 / gain2 * x2);
+      x2 = x2 + limit(rate, bias * (1.0 - droop) * slew2) * dt;
       w2 = w2 + (x2 - w2) * lag(pole2);
       y = pole2 / zero2 * x2 + (1.0 - pole2 / zero2) * w2;
+
+      // Only a rise is counted, because the release step rises and the release deck measures
+      // nothing else.
+      rise = y > y_last ? y - y_last : 0.0;
+      droop = droop * $exp(-dt / droop_tau) + droop2 * rise;
+      if (droop > 0.9) droop = 0.9;
     end else begin
       running = 1'b0;
+      droop = 0.0;
 
       // outputs off: the ladder pulls v1 to vref, and rf with rin pull vout to vin
       x1 = 0.0;
@@ -129,6 +143,7 @@ module schkomp_model #(
       y = u;
     end
 
+    y_last = y;
     vout = vref + y;
   end
 

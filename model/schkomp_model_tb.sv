@@ -18,6 +18,8 @@ module schkomp_model_tb;
   parameter real bias_start = 40e-9;
   parameter real kick1 = 0.0;
   parameter real kick2 = 0.0;
+  parameter real droop2 = 0.0;
+  parameter real droop_tau = 150e-9;
   parameter real vref_level = 0.35;
 
   // samples every 0.1 ns
@@ -56,7 +58,8 @@ module schkomp_model_tb;
     .omega1(omega1), .omega2(omega2), .gain1(gain1), .gain2(gain2),
     .pole1(pole1), .zero1(zero1), .pole2(pole2), .zero2(zero2), .slew1(slew1), .slew2(slew2),
     .pole_sum(pole_sum), .pole_tap(pole_tap), .rclamp_over_rin(rclamp_over_rin),
-    .bias_start(bias_start), .kick1(kick1), .kick2(kick2)
+    .bias_start(bias_start), .kick1(kick1), .kick2(kick2), .droop2(droop2),
+    .droop_tau(droop_tau)
   ) dut (
     .en_bias(en_bias), .en_amp(en_amp), .clamp(clamp), .sel(sel),
     .vin(vin), .vref(vref), .vout(vout), .sel_err(sel_err)
@@ -115,13 +118,8 @@ module schkomp_model_tb;
       alpha = 4'(code);
       // the wake bench's source is 0.125 V below vref, 50 ohm ahead of rin
       vin = vref - 0.125 * 2500.0 / 2550.0;
-      // en and rst_n fall together to clear the flops, which start unknown
-      en = 1'b1;
-      #1 rst_n = 1'b0;
-      en = 1'b0;
-      #4 rst_n = 1'b1;
       file = $fopen(out, "w");
-      #95 en = 1'b1;
+      #100 en = 1'b1;
       // the slowest code is ready near 2.1 us
       #3400 ;
     end else begin

@@ -22,6 +22,7 @@ from measure import MeasureError  # noqa: E402
 
 CELLS = ["a1", "a2", "bias", "alpha_ladder", "feedback"]
 DATASHEET_CODE = 6
+RELEASE_STEP = 400e-9
 
 # block decks, each with the project's own body and an optional addition
 DECKS = [
@@ -29,6 +30,7 @@ DECKS = [
     ("tap", "benches/tap.sp", "benches/model_sum.inc"),
     ("bias_start", "benches/bias_start.sp", None),
     ("enable", "benches/model_enable.sp", None),
+    ("release", "benches/model_release.sp", None),
     ("ac", "benches/ac.sp", None),
 ]
 
@@ -115,6 +117,9 @@ def parameters(folder, figures):
                                                   "sum_pole_hz", "rclamp_over_rin")
     (start_ns,) = need(figures["bias_start"], "bias_start", "start_ns")
     kick1, kick2 = need(figures["enable"], "enable", "kick1", "kick2")
+    release = measure.read_columns(os.path.join(folder, "release.dat"), 4)
+    droop2, droop_tau = model_measure.output_droop(release[:, 0], release[:, 1], release[:, 2],
+                                                   RELEASE_STEP)
     # the tap is checked against its ratio, which the model takes as alpha / 11
     if abs(tap_gain / (DATASHEET_CODE / 11) - 1) > 0.02:
         raise MeasureError(f"tap gain {tap_gain:.4f} is not {DATASHEET_CODE}/11")
@@ -145,6 +150,8 @@ def parameters(folder, figures):
         "bias_start": start_ns * 1e-9,
         "kick1": kick1,
         "kick2": kick2,
+        "droop2": droop2,
+        "droop_tau": droop_tau,
     }
 
 
@@ -192,6 +199,8 @@ def main():
     print(f"bias_start_ns = {params['bias_start'] * 1e9:.2f}")
     print(f"kick1_mv = {params['kick1'] * 1e3:.1f}")
     print(f"kick2_mv = {params['kick2'] * 1e3:.1f}")
+    print(f"droop2_per_v = {params['droop2']:.3f}")
+    print(f"droop_tau_ns = {params['droop_tau'] * 1e9:.1f}")
     return 0
 
 

@@ -106,3 +106,32 @@ def pole_and_zero(freq, gain, omega, dc_gain, low, high):
         raise MeasureError(f"the fit puts a pole or zero in the right half-plane "
                            f"(1/pole {inverse_pole:.3g} s, 1/zero {inverse_zero:.3g} s)")
     return 1 / inverse_pole, 1 / inverse_zero
+
+
+def output_droop(time, vout, current, step_at, window=100e-9):
+    """A rising output step's hold on the current of the amplifier that drives it: the fall in
+    current per volt of rise, taken at the step, and the time constant of its recovery, from
+    a log-linear fit over the recovery from 80 % to 20 % of the largest fall."""
+    before = time < step_at
+    after = time >= time[-1] - window
+    if before.sum() < 10 or after.sum() < 10:
+        raise MeasureError("the record has no settled level before or after the step")
+    rise = vout[after].mean() - vout[before].mean()
+    if rise < 0.1:
+        raise MeasureError(f"the output rose by {rise:.3f} V, not a rising step")
+    level = current[before].mean()
+    if level <= 0:
+        raise MeasureError("the current before the step is not positive")
+    droop = 1 - current / level
+    if abs(droop[after].mean()) > 0.02:
+        raise MeasureError("the current has not recovered by the end of the record")
+    peak = int(np.argmax(np.where(time >= step_at, droop, -np.inf)))
+    if droop[peak] < 0.01:
+        raise MeasureError("the current did not fall after the step")
+    tail = (time > time[peak]) & (droop < 0.8 * droop[peak]) & (droop > 0.2 * droop[peak])
+    if tail.sum() < 10:
+        raise MeasureError("too few samples in the recovery")
+    slope, intercept = np.polyfit(time[tail] - step_at, np.log(droop[tail]), 1)
+    if slope >= 0:
+        raise MeasureError("the current does not recover")
+    return np.exp(intercept) / rise, -1 / slope

@@ -19,7 +19,8 @@ SOURCES = [
 ]
 PARAMETERS = ["omega1", "omega2", "gain1", "gain2", "pole1", "zero1", "pole2", "zero2",
               "slew1", "slew2",
-              "pole_sum", "pole_tap", "rclamp_over_rin", "bias_start", "kick1", "kick2"]
+              "pole_sum", "pole_tap", "rclamp_over_rin", "bias_start", "kick1", "kick2",
+              "droop2", "droop_tau"]
 BAND = 0.5e-3
 FREQ = np.logspace(5, 9, 401)
 

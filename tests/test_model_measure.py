@@ -218,6 +218,7 @@ PARAMS = {
     "pole1": 1.2e9, "zero1": 3.5e8, "pole2": 4.7e8, "zero2": 7.1e8,
     "slew1": 1e12, "slew2": 1e12, "pole_sum": 2.7e9, "pole_tap": 2.7e9,
     "rclamp_over_rin": 0.15, "bias_start": 40e-9, "kick1": 0.3, "kick2": 0.35,
+    "droop2": 0.0, "droop_tau": 150e-9,
 }
 
 
@@ -239,3 +240,57 @@ def test_model_follows_its_equations(tmp_path, code):
     expected = measure.bandwidth(freq, np.abs(closed_loop(freq, PARAMS, code)))
     assert bw == pytest.approx(expected[0], rel=5e-3)
     assert peaking == pytest.approx(expected[1], abs=0.02)
+
+
+def release_record(droop=1.2, tau=150e-9, rise=0.5, step_at=400e-9, length=1.6e-6):
+    """A 10 ns output rise at step_at and the driving amplifier's current, which falls by
+    droop per volt of rise and recovers with tau."""
+    time = np.arange(0, length, STEP)
+    ramp = np.clip((time - step_at) / 10e-9, 0, 1)
+    vout = 0.35 + rise * ramp
+    after = np.clip(time - step_at, 0, None)
+    current = 73e-6 * (1 - droop * rise * ramp * np.exp(-after / tau))
+    return time, vout, current
+
+
+def test_output_droop_of_known_recovery():
+    time, vout, current = release_record()
+    droop, tau = model_measure.output_droop(time, vout, current, 400e-9)
+    assert droop == pytest.approx(1.2, rel=0.02)
+    assert tau == pytest.approx(150e-9, rel=0.02)
+
+
+def test_output_droop_tells_factor_of_two():
+    time, vout, current = release_record(droop=2.4, tau=300e-9, length=3e-6)
+    droop, tau = model_measure.output_droop(time, vout, current, 400e-9)
+    assert droop == pytest.approx(2.4, rel=0.02)
+    assert tau == pytest.approx(300e-9, rel=0.02)
+
+
+def test_output_droop_refuses_a_falling_step():
+    time, vout, current = release_record()
+    with pytest.raises(measure.MeasureError):
+        model_measure.output_droop(time, 1.2 - vout, current, 400e-9)
+
+
+def test_output_droop_refuses_a_rising_current():
+    time, vout, current = release_record(droop=-1.2)
+    with pytest.raises(measure.MeasureError):
+        model_measure.output_droop(time, vout, current, 400e-9)
+
+
+def test_output_droop_needs_a_level_before_the_step():
+    time, vout, current = release_record()
+    with pytest.raises(measure.MeasureError):
+        model_measure.output_droop(time, vout, current, 0.0)
+
+
+def test_output_droop_fails_before_recovery():
+    time, vout, current = release_record(tau=2e-6)
+    with pytest.raises(measure.MeasureError):
+        model_measure.output_droop(time, vout, current, 400e-9)
+
+
+def test_missing_release_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(str(tmp_path / "release.dat"), 4)
