@@ -45,7 +45,7 @@ wake-sweep: build
 	scripts/wake_sweep.sh
 
 # every alpha code over the three corners on the real-number model, outside CI; writes
-# build/sweep/sweep.csv, doc/sweep.rst and doc/settling.rst
+# build/sweep/sweep.csv, build/sweep/settling.rst and doc/sweep.rst
 sweep: build
 	$(PYTHON) scripts/model_sweep.py
 

@@ -1,7 +1,7 @@
 """Every alpha code at the three corners on the real-number model (make sweep).
 
 The model's parameters come from the model bench, run by signoff at each corner. Writes
-build/sweep/sweep.csv, doc/sweep.rst and doc/settling.rst, and exits non-zero when any
+build/sweep/sweep.csv, build/sweep/settling.rst and doc/sweep.rst, and exits non-zero when any
 figure failed or missed its limit; failed figures stay in the table."""
 
 import argparse
@@ -162,9 +162,11 @@ def write_summary(path, rows, counts, rtl, failures):
                           number(row, "ready_margin_ns", 1)])
         lines += list_table(f"Model at {corner}", table) + [""]
     lines += [
-        "SETTLE_CYCLES is the slowest corner's settling after the clamp release plus 20 %, in "
-        "20 ns cycles and rounded up. The counts of the sequencer RTL at the time of the sweep "
-        "are listed beside them.",
+        "The model's count is the slowest corner's settling after the clamp release plus 20 %, "
+        "in 20 ns cycles and rounded up. The sequencer's own counts (RTL) come from the "
+        "transistor wake sweep (make wake-sweep), because after the clamp release the model "
+        "settles up to a fifth faster than the transistors at slow_cold. The ready margin "
+        "above is that of the RTL's counts on the model.",
         "",
     ]
     table = [["Code"] + [str(code) for code in CODES],
@@ -233,7 +235,9 @@ def main(argv=None):
         writer.writeheader()
         for row in rows:
             writer.writerow({**row, "failures": "; ".join(row["failures"])})
-    write_settling("doc/settling.rst", rows, counts)
+    # the datasheet's table, doc/settling.rst, stays the transistor wake sweep's while the
+    # model settles faster than the transistors after the clamp release
+    write_settling(os.path.join(args.out, "settling.rst"), rows, counts)
     write_summary("doc/sweep.rst", rows, counts, rtl, failures)
 
     for row in rows:
