@@ -253,10 +253,27 @@ Kit cell library in Icarus
    folder.
 
 Reset seen only by an edge
-   An always_ff with an asynchronous clear does not react to a clear that is
-   low from time zero, so a testbench that held reset from the start saw
-   unknown outputs. The testbenches assert the clear by an edge with the
-   clock still, as the power-on reset does.
+   The clear was a continuous assignment of rst_n and en, and an always_ff
+   with an asynchronous clear does not react to a clear that is low from
+   time zero. With rst_n and en both low from power-up, and with a reset
+   given while en was low, every output stayed unknown in RTL simulation.
+   The clear is now an always_comb, which runs once at time zero after the
+   flops are waiting, and the reset test covers both cases on the RTL and on
+   the synthesised netlist.
+
+Tap loaded from the raw pins
+   sel and alpha_err were loaded from the alpha pins at the edge that
+   entered LATCH, while LATCH compared the sample, so sel was non-zero in
+   LATCH and could differ from the agreed code. Both are now loaded from the
+   agreed sample when LATCH ends.
+
+Testbench that copied the design
+   The first testbench took its counts from the design's own table and ran
+   three codes, so a wrong count at code 3, a zero count at code 9 and code
+   12 accepted all passed it. Its expectations now come from the
+   datasheet's settling table through ``scripts/settle_table.py``, over all
+   sixteen codes, and each of the three slips is a planted fault that
+   ``logic_bench`` catches (3, 30 and 54 failed checks).
 
 Second transient with d_cosim
    ngspice hangs on a second transient after ``reset`` with d_cosim on
@@ -267,6 +284,43 @@ Ready before settling at code 1
    0.5 mV with the first SETTLE_CYCLES value of 48, taken from the plan's
    estimate. See the table of SETTLE_CYCLES in the datasheet for the
    values now in the sequencer.
+
+Real-number model
+-----------------
+
+Bare two-pole amplifiers
+   With each amplifier a gain-bandwidth and a second pole, the model's
+   bandwidth at code 6 came out 10 % below the transistors'. A1's nulling
+   zero near 55 MHz and A2's gain-bandwidth sagging 10 % between 10 and
+   60 MHz are not in that form. Each amplifier now carries a pole and a zero
+   fitted to its loop response from omegaT/3 to 5 omegaT, and the model
+   agrees within 2.1 % at every corner (``model``).
+
+Settling after the clamp release
+   The sequencer's counts should come from the model's sweep with 20 %
+   margin, but after the clamp release the model settles faster than the
+   transistor wake at slow_cold (transistor 778, 157 and 121 ns at codes 1,
+   6 and 11). Three attempts were made.
+
+   1. The amplifiers' output kick at enable, when each Miller capacitor
+      keeps its powered-down charge, measured by ``benches/model_enable.sp``
+      and carried in the model: code 1 went from 412 to 687 ns, code 6 was
+      138 ns and code 11 78 ns.
+   2. A2's bias droop after a rising output, measured by
+      ``benches/model_release.sp`` (at slow_cold the tail current falls
+      1.165 times per volt of rise and recovers in 151 ns, because the
+      output step couples into the bias gate through the output source's
+      gate-drain capacitance): code 1 716 ns, code 6 123 ns, codes 9 to 11
+      131, 126 and 120 ns against 121, 119 and 121 ns. This is kept.
+   3. Start delays of 37 and 45 ns for A1 and A2, read off a transistor
+      trace at code 1: code 1 773 ns but code 6 still 121 ns. Not kept,
+      because no bench measures the delays.
+
+   The cause at code 6 is not found. The sequencer keeps the counts of the
+   transistor wake sweep, which are at or above the model's at every code,
+   and ``make sweep`` shows ready after settling on the model at every code
+   and corner (doc/sweep.rst). The entry ``settle_cycles_from_model`` in
+   ``signoff/pending`` stays open.
 
 Measurement
 -----------
