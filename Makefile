@@ -8,8 +8,9 @@ BENCHES := $(shell awk '/^\[\[bench\]\]/ {take = 1; next} take && /^name = / {gs
 all: typical
 
 include rtl/rtl.mk
+include flow/flow.mk
 
-build: cosim layout
+build: cosim layout flow gate-models
 
 # drawn cells, one KLayout script each
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -1,0 +1,14 @@
+current_design wake_seq
+
+set period 20.0
+set io_delay [expr {0.2 * $period}]
+
+create_clock -name clk -period $period [get_ports clk]
+
+set_input_delay $io_delay -clock clk [all_inputs -no_clocks]
+set_output_delay $io_delay -clock clk [all_outputs]
+
+# ORFS has no derate variable, so the 5 % on-chip variation sits here and
+# reaches every stage that reads this file
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
