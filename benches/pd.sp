@@ -1,29 +1,57 @@
 pd
 
 .include spice/schkomp.spice
+.include build/gates/wake_seq.spice
 .param code=6
-.include benches/fixture.inc
 
-* powered down with the input at vref, clamp closed as in OFF
+* the gate-level sequencer needs a tight reltol, or the kit's flop stops with
+* "timestep too small". At slow_cold a node between two off devices has almost
+* no conductance, and rshunt (1 pA/V from every node to ground) keeps the run
+* from crawling. Across the nodes near a supply it adds about 1 nA to ipd_ua.
+.option reltol=1e-4 rshunt=1e12
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vref vref 0 {vref}
+
+* vin at vref from a 50 ohm source
 vsource src 0 {vref}
-ven_bias en_bias 0 0
-ven_amp en_amp 0 0
-vclamp clamp 0 {vddd}
+rsource src vin 50
 
-* the sequencer's clock gate, held off, with the 50 MHz clock running
-vclock clock 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)
-xgate gated_clock clock 0 vddd 0 sg13g2_lgcp_1
-cgated gated_clock 0 5f
+* sequencer from its routed netlist: chip reset released, en low, 50 MHz clock running
+vclock clk 0 pulse(0 {vddd} 0 0.2n 0.2n 9.8n 20n)
+vrst_n rst_n 0 {vddd}
+ven en 0 0
+.param bit3={floor(code/8)} bit2={floor(code/4) - 2*floor(code/8)}
+.param bit1={floor(code/2) - 2*floor(code/4)} bit0={code - 2*floor(code/2)}
+valpha3 alpha3 0 {bit3*vddd}
+valpha2 alpha2 0 {bit2*vddd}
+valpha1 alpha1 0 {bit1*vddd}
+valpha0 alpha0 0 {bit0*vddd}
+xseq clk rst_n en alpha3 alpha2 alpha1 alpha0 en_bias en_amp clamp sel11 sel10 sel9
++ sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 ready alpha_err vddd 0 wake_seq
+
+* device under test
+xdut vin vout vref en_bias en_amp clamp sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9
++ sel10 sel11 vdda 0 vddd 0 schkomp
+
+* next stage: closed sampling switch into 2 pF
+xsample_n vout vdda sample 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xsample_p vout 0 sample vdda sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xsample_c sample 0 cap_cmim w=36.5u l=36.5u
 
 .control
 set num_threads=1
-save i(vdda) i(vddd)
-tran 0.1n 3u
-meas tran ianalog avg i(vdda) from=1u to=3u
-meas tran idigital avg i(vddd) from=1u to=3u
+save i(vdda) i(vddd) en_bias en_amp clamp sel6 ready
+tran 1n 1u
+meas tran ianalog avg i(vdda) from=200n to=1u
+meas tran idigital avg i(vddd) from=200n to=1u
+meas tran en_bias_high max v(en_bias) from=200n to=1u
+meas tran clamp_low min v(clamp) from=200n to=1u
 let ipd_ua = -1e6 * (ianalog + idigital)
 let ianalog_ua = -1e6 * ianalog
 let idigital_ua = -1e6 * idigital
-print ipd_ua ianalog_ua idigital_ua
+print ipd_ua ianalog_ua idigital_ua en_bias_high clamp_low
 .endc
 .end

@@ -11,13 +11,14 @@ GATE_SPICE := $(GATE_BUILD)/wake_seq.spice
 GATE_CELLS := $(GATE_BUILD)/sg13g2_stdcell.v
 GATE_UDP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 GATE_KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+GATE_SOURCES := $(GATE_CELLS) $(GATE_UDP)
 GATE_PORTS := clk rst_n en 'alpha[3:0]' en_bias en_amp clamp 'sel[11:1]' ready alpha_err
 
 .PHONY: flow gate-models
 
 flow: $(GATE_SPICE)
 
-gate-models: $(FLOW_SYNTH_NETLIST) $(FLOW_NETLIST) $(GATE_CELLS)
+gate-models: $(FLOW_SYNTH_NETLIST) $(FLOW_NETLIST) $(GATE_SOURCES)
 
 # one flow run writes every result, the synthesised netlist included
 $(FLOW_NETLIST): $(FLOW_INPUTS)
