@@ -41,17 +41,31 @@ xsample_n vout vdda sample 0 sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd
 xsample_p vout 0 sample vdda sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xsample_c sample 0 cap_cmim w=36.5u l=36.5u
 
+.csparam high={vddd - 0.1}
+
 .control
 set num_threads=1
-save i(vdda) i(vddd) en_bias en_amp clamp sel6 ready
+save i(vdda) i(vddd) en_bias clamp
 tran 1n 1u
 meas tran ianalog avg i(vdda) from=200n to=1u
 meas tran idigital avg i(vddd) from=200n to=1u
-meas tran en_bias_high max v(en_bias) from=200n to=1u
-meas tran clamp_low min v(clamp) from=200n to=1u
+meas tran early avg i(vddd) from=200n to=600n
+meas tran late avg i(vddd) from=600n to=1u
 let ipd_ua = -1e6 * (ianalog + idigital)
 let ianalog_ua = -1e6 * ianalog
 let idigital_ua = -1e6 * idigital
-print ipd_ua ianalog_ua idigital_ua en_bias_high clamp_low
+print ipd_ua ianalog_ua idigital_ua
+
+* the sequencer must hold OFF, and its current must be steady over the window
+meas tran en_bias_max max v(en_bias) from=200n to=1u
+meas tran clamp_min min v(clamp) from=200n to=1u
+if en_bias_max > 0.1 or clamp_min < $&high
+  echo "the sequencer left OFF with en low"
+  quit 1
+end
+if abs(early - late) > 0.05 * abs(late)
+  echo "the digital current still moved between the two halves of the window"
+  quit 1
+end
 .endc
 .end
