@@ -26,3 +26,6 @@ results=$work/results/ihp-sg13g2/wake_seq/base
 for file in 1_2_yosys.v 6_final.v 6_final.odb 6_final.spef 6_final.gds; do
   [ -s "$results/$file" ] || { echo "flow: $results/$file is missing" >&2; exit 1; }
 done
+
+# the platform lists the clock gate as dont-use, which reaches only abc
+grep -q '^ *sg13g2_lgcp_1 ' "$results/6_final.v" || { echo "flow: the clock gate sg13g2_lgcp_1 is gone from 6_final.v" >&2; exit 1; }
