@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell awk '/^\[\[bench\]\]/ {take = 1; next} take && /^name = / {gsub(/"/, "", $$3); print $$3; take = 0}' signoff/schkomp.toml)
 
-.PHONY: all build layout pictures typical test signoff unit wake-sweep crossings clean
+.PHONY: all build layout pictures typical test signoff unit wake-sweep sweep crossings clean
 
 all: typical
 
@@ -22,14 +22,13 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$@ -r $< || { rm -f $@; exit 1; }
 
-# every bench of the whole circuit at the typical corner
+# every bench of the whole circuit at the typical corner, side by side, then the results table
+JOBS ?= $(shell nproc)
+
 typical: build
-	@mkdir -p build
-	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/schkomp.toml $$bench --corner tt > build/typical.log 2>&1; \
-	  status=$$?; grep -v '^Not a sign-off' build/typical.log; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+	@$(SIGNOFF) sim signoff/schkomp.toml $(BENCHES) --corner tt -j $(JOBS) --out build/typical > build/typical.log 2>&1; \
+	  status=$$?; grep -v '^Not a sign-off' build/typical.log | grep -v '^row '; echo; \
+	  cat build/typical/spec/table.md; exit $$status
 
 test: build signoff unit
 
@@ -45,6 +44,11 @@ unit:
 # every alpha code over the three corners, outside CI (a few minutes on 8 cores)
 wake-sweep: build
 	scripts/wake_sweep.sh
+
+# every alpha code over the three corners on the real-number model, outside CI; writes
+# build/sweep/sweep.csv, doc/sweep.rst and doc/settling.rst
+sweep: build
+	$(PYTHON) scripts/model_sweep.py
 
 # datasheet curves from the last sign-off run and pictures of the drawn cells, outside CI
 pictures: layout
