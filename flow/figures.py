@@ -22,7 +22,7 @@ def fail(message):
 
 
 def last_value(pairs):
-    # the route report repeats some keys, and the last one is the routed state
+    # the antenna counts appear again after the repair, and the last pair is the routed state
     return dict(pairs)
 
 
