@@ -3,15 +3,13 @@ RTL_GOAL := $(.DEFAULT_GOAL)
 
 RTL_BUILD := build/rtl
 RTL_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-RTL_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL_IVERILOG := iverilog -g2012
 RTL_PYTHON := $(or $(PYTHON),python3)
 RTL_SEQUENCER := rtl/wake_seq.sv $(RTL_BUILD)/sg13g2_lgcp_1.v $(RTL_CELLS)/sg13g2_udp.v
 
-# gate-level sequencer of the reset test
-# Both can be pointed at the flow's netlist and its cell models. A netlist
-# with no rule to make it stops the reset test rather than being skipped.
-GATES_NETLIST := $(RTL_BUILD)/wake_seq_synth.v
+# gate-level sequencer of the reset test, the flow's routed netlist unless the
+# including Makefile names another; one with no rule to make it stops the test
+GATES_NETLIST ?= build/flow/results/ihp-sg13g2/wake_seq/base/6_final.v
 GATES_CELLS := $(RTL_BUILD)/sg13g2_stdcell_functional.v $(RTL_CELLS)/sg13g2_udp.v
 
 .PHONY: cosim wake_seq_tb logic_bench reset_test
@@ -64,17 +62,6 @@ $(RTL_BUILD)/sg13g2_stdcell_functional.v: $(RTL_CELLS)/sg13g2_stdcell.v scripts/
 
 $(RTL_BUILD)/wake_seq_expected.svh: doc/settling.rst scripts/settle_table.py
 	$(RTL_PYTHON) scripts/settle_table.py $< $@
-
-# development netlist on the kit's typical cells, the clock gate kept
-$(RTL_BUILD)/wake_seq_synth.v: rtl/wake_seq.sv
-	mkdir -p $(@D)
-	yosys -q -l $@.log -p "read_liberty -lib $(RTL_LIBERTY); read_slang $<; \
-	  hierarchy -check -top wake_seq; synth -top wake_seq; \
-	  dfflibmap -liberty $(RTL_LIBERTY); abc -liberty $(RTL_LIBERTY); \
-	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
-	  opt_clean; check -assert; write_verilog -noattr -noexpr $@.tmp"
-	grep -q 'sg13g2_lgcp_1' $@.tmp
-	mv $@.tmp $@
 
 $(RTL_BUILD)/wake_seq_cosim.vvp: rtl/wake_seq_cosim.sv $(RTL_SEQUENCER)
 	$(RTL_IVERILOG) -s wake_seq_cosim -o $@ $^
