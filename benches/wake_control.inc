@@ -1,7 +1,9 @@
 .control
 set num_threads=1
-save vout ready en
+set wr_singlescale
+save vout ready en clamp
 tran 0.1n $&tstop 0 $&tmax
+wrdata wake.dat v(vout) v(ready) v(en) v(clamp)
 
 * final values at the end of each start
 meas tran final_b avg v(vout) from=$&tend_b to=$&toff
@@ -27,6 +29,13 @@ if steady_a > 0.1e-3
   echo "the output of the start from power-down was still moving at the end of its window"
   quit 1
 end
+
+* clamp release of each start, for the settling after it
+meas tran release_b when v(clamp)=$&half fall=1 from=$&tramp to=$&toff
+meas tran release_a when v(clamp)=$&half fall=1 from=$&ton to=$&tstop
+let after_release_b_ns = 1e9*(settle_b - release_b)
+let after_release_a_ns = 1e9*(settle_a - release_a)
+print after_release_a_ns after_release_b_ns
 
 let wake_b_ns = 1e9*(settle_b - $&tramp)
 let wake_a_ns = 1e9*(settle_a - en_a)

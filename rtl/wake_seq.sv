@@ -25,19 +25,19 @@ module wake_seq #(
   } state_t;
 
   // 20 ns cycles from clamp release to ready, one count a code
-  // Each is the slowest wake of the transistor sweep over tt, slow_cold and
-  // fast_hot, measured from the clamp release, plus 20 %.
+  // Each is the slowest settling after the clamp release in the transistor
+  // wake sweep over tt, slow_cold and fast_hot, plus 20 % (doc/settling.rst).
   function automatic logic [7:0] settle_cycles(input logic [3:0] code);
     case (code)
-      4'd1:    return 8'd60;
-      4'd2:    return 8'd31;
-      4'd3:    return 8'd19;
-      4'd4:    return 8'd13;
-      4'd5:    return 8'd10;
+      4'd1:    return 8'd47;
+      4'd2:    return 8'd26;
+      4'd3:    return 8'd18;
+      4'd4:    return 8'd14;
+      4'd5:    return 8'd11;
       4'd6:    return 8'd10;
-      4'd7:    return 8'd10;
-      4'd8:    return 8'd9;
-      4'd9:    return 8'd9;
+      4'd7:    return 8'd9;
+      4'd8:    return 8'd8;
+      4'd9:    return 8'd8;
       4'd10:   return 8'd8;
       4'd11:   return 8'd8;
       default: return 8'd10;

@@ -1,14 +1,15 @@
 #!/usr/bin/env bash
 # Wake of the transistor circuit at every alpha code over the three corners.
-# Writes one deck a code and a configuration into build/sweep, runs them, and
-# prints one line a code and corner. The decks are generated here and not kept.
+# Writes one deck a code and a configuration into build/wake_sweep, runs them,
+# prints one line a code and corner, and writes the datasheet's settling table
+# doc/settling.rst. The decks are generated here and not kept.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-out=build/sweep
+out=build/wake_sweep
 mkdir -p "$out"
 config=$out/sweep.toml
-sed -n '1,/^# closed loop/p' signoff/schkomp.toml | sed '$d' > "$config"
+sed -n '1,/^\[\[bench\]\]/p' signoff/schkomp.toml | sed '$d' > "$config"
 for code in $(seq 1 11); do
   cat > "$out/wake_code$code.sp" <<DECK
 wake sweep at code $code
@@ -26,3 +27,4 @@ seq 1 11 | xargs -P "${JOBS:-3}" -I{} sh -c \
 for code in $(seq 1 11); do
   grep -h "^wake_code$code " "$out/code$code.log" | sed 's/: final_b.*wake_a_ns/: wake_a_ns/'
 done | tee "$out/summary.txt"
+python3 scripts/wake_table.py "$out" doc/settling.rst
