@@ -27,8 +27,8 @@ the entry in ``signoff/pending`` is named.
      - A2 gain-bandwidth (gm/Cc with its load) of 100 MHz or more at
        slow_cold, and r centred on 0.215 in a window of 0.20 to 0.23, which
        fixes omega1/omega2 at 0.0788 within 7 %.
-     - ``step`` and ``ac`` at slow_cold. The printed r at each corner belongs
-       to the model bench, which is not built (pending ``model``).
+     - ``step`` and ``ac`` at slow_cold, and the row model_r (``model``
+       prints r at each corner, 0.2205 at slow_cold).
    * - DR2
      - high
      - At code 6 with r = 0.27 and an A2 held only to 55 degrees, peaking
@@ -64,15 +64,21 @@ the entry in ``signoff/pending`` is named.
      - omega1/omega2 is a designed ratio of currents and capacitors, with A1
        a scaled replica of A2's input stage on the same bias.
      - ``loop_a1`` and ``loop_a2`` print both gain-bandwidths at each corner.
-       The eleven-code sweep is a model target (pending ``model``).
+       ``make sweep`` runs all eleven codes on the model (doc/sweep.rst).
    * - DR6
      - high
      - At slow_cold and code 1 or 2, ready rises 400 ns after the clamp
        opens while the output needs about 790 ns or 460 ns.
-     - SETTLE_CYCLES is a table with one count a code.
+     - SETTLE_CYCLES is a table with one count a code, the transistor
+       wake sweep's slowest settling after the clamp release plus 20 %
+       (doc/settling.rst). The model settles faster than the transistors
+       after the release, so it checks the counts rather than setting them
+       (pending ``settle_cycles_from_model``).
      - ``wake`` at code 6 and ``wake_code1`` at code 1, each printing
        ready_margin_ns, which the rows ready_settled and ready_settled_code1
-       hold at zero or more. The model sweep is pending (``model``).
+       hold at zero or more. ``make sweep`` shows ready after settling on
+       the model at every code and corner, and ``logic_bench`` checks the
+       counts against doc/settling.rst.
    * - DR7
      - high
      - In OFF with the clock running, two kit flops draw about 3 uA from
@@ -80,9 +86,9 @@ the entry in ``signoff/pending`` is named.
        sequencer in d_cosim cannot show it.
      - The kit clock gate sg13g2_lgcp_1, enabled by en, stops the clock in
        OFF, and the synchroniser sits behind it.
-     - ``pd`` carries the transistor-level clock gate with a running 50 MHz
-       clock and sums vdda and vddd. The synthesised sequencer on transistor
-       cells is pending (``gate_level_sequencer``).
+     - ``pd`` carries the routed sequencer on the kit's transistor-level
+       cells with a running 50 MHz clock and sums vdda and vddd (0.65 uA at
+       tt). ``wake`` runs the same netlist at every corner.
    * - DR8
      - medium
      - A bias start from every node at 0 V passes without any start-up
@@ -228,10 +234,14 @@ First cut and revision
      - The sequencer testbench copies the design's own count table and runs
        three codes, the reset test exits 0 by itself, and sel is loaded from
        the raw pins when LATCH is entered.
-     - Not built yet: expectations from an independent table of all
-       sixteen codes, a reset test that fails on any unknown output, and sel
-       taken from the agreed sample.
-     - Pending (``sequencer_tests``).
+     - Expectations generated from the datasheet's settling table over all
+       sixteen codes with en dropped in every state, a reset test that
+       exits non-zero on any unknown output and covers a reset with en low
+       and power-up with both low, on the RTL and the routed netlist, and
+       sel loaded from the agreed sample when LATCH ends.
+     - Rows logic_bench and logic_reset; the planted faults
+       settle_count_code3, settle_count_zero and code12_accepted, each
+       caught only by ``logic_bench``.
    * - RR1
      - high
      - A second-stage replica at 2.5 um has a transit frequency below

@@ -64,6 +64,31 @@ def step_response():
     figure.savefig(os.path.join(ROOT, "doc", "step_response.png"))
 
 
+def wake_with_ready():
+    data = load("wake", "tt", "wake.dat")
+    time, vout, ready, en = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    # en rises with the supplies and again after its 1 us low: the second is the start from power-down
+    rising = np.nonzero((en[1:] > 0.6) & (en[:-1] <= 0.6))[0]
+    if len(rising) != 2:
+        sys.exit(f"plots: {len(rising)} rising edges of en in the wake run, 2 expected")
+    start = time[rising[1]]
+    window = time >= start - 50e-9
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    top.plot((time[window] - start) * 1e9, vout[window])
+    top.set_ylabel("vout (V)")
+    top.set_title("wake from en at code 6, tt, sequencer on the kit's cells")
+    top.grid(True, alpha=0.3)
+    bottom.plot((time[window] - start) * 1e9, en[window], label="en")
+    bottom.plot((time[window] - start) * 1e9, ready[window], label="ready")
+    bottom.set_xlabel("time from en rising (ns)")
+    bottom.set_ylabel("V")
+    bottom.legend(loc="center left")
+    bottom.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, "doc", "wake_ready.png"))
+
+
 def offset_histogram():
     values = []
     for log in sorted(glob.glob(os.path.join(RUNS, "offset", "tt_sample_*", "run.log"))):
@@ -101,5 +126,6 @@ def noise_density():
 if __name__ == "__main__":
     ac_response()
     step_response()
+    wake_with_ready()
     offset_histogram()
     noise_density()
