@@ -8,9 +8,10 @@ wake from en at the datasheet code, with the routed sequencer on the kit's cells
 * the gate-level sequencer needs a tight reltol, or the kit's flop stops with
 * "timestep too small". At slow_cold a node between two off devices has almost
 * no conductance, and rshunt (1 pA/V from every node to ground) keeps the run
-* from crawling. Trapezoidal integration and KLU cut the run time by a quarter
-* against gear at this size.
-.option reltol=1e-4 rshunt=1e12 method=trap klu
+* from crawling. KLU cuts the run time at this size. Trapezoidal integration
+* was a quarter faster again, but stopped with "timestep too small" during the
+* supply ramp at slow_cold, so gear is kept.
+.option reltol=1e-4 rshunt=1e12 method=gear klu
 
 * sequencer from its routed netlist
 * The chip reset is held until the supplies are up, as a power-on reset would,

@@ -179,75 +179,51 @@ changes during a burst take effect at the next burst. sel is all zero in OFF.
      - 1
      - en low
 
-SETTLE_CYCLES was taken from ``make wake-sweep`` on the first cut, which
-runs the wake bench on the transistor circuit with the sequencer in d_cosim
-at every code and at tt, slow_cold and fast_hot. Each count is the slowest
-settling after the clamp release, to within 0.5 mV, plus 20 %, in 20 ns
-cycles. The sweep was run again on the revised circuit with a1 and
-alpha_ladder extracted, and ready rose after the output settled at every code
-and corner. The settling after release in the table is from that run, at
-slow_cold, the slowest corner at every code.
+The tap (sel) and alpha_err are loaded from the agreed sample when LATCH
+ends, so sel stays zero in LATCH. BIAS_CYCLES is 30 and AMP_CYCLES 10.
 
-.. list-table::
-   :header-rows: 1
+SETTLE_CYCLES, the count from the clamp release to ready, depends on the
+code, because the slow term near omegaz lengthens the settling at low codes.
+``make wake-sweep`` runs the wake bench on the transistor circuit (a1 and
+alpha_ladder extracted, the sequencer RTL in d_cosim) at every code and at
+tt, slow_cold and fast_hot, and ``scripts/wake_table.py`` writes the table
+below from it. Each count is the slowest corner's settling after the clamp
+release, to within 0.5 mV, plus 20 %, in 20 ns cycles rounded up. The last
+row is the least time by which ready follows the settled output, over the
+three corners and both starts, with these counts in the sequencer.
 
-   * - Code
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-     - 8
-     - 9
-     - 10
-     - 11
-   * - Settling after release at slow_cold (ns)
-     - 778
-     - 419
-     - 284
-     - 218
-     - 181
-     - 157
-     - 140
-     - 128
-     - 121
-     - 119
-     - 121
-   * - SETTLE_CYCLES
-     - 60
-     - 31
-     - 19
-     - 13
-     - 10
-     - 10
-     - 10
-     - 9
-     - 9
-     - 8
-     - 8
-   * - Least ready margin (ns)
-     - 422
-     - 201
-     - 96
-     - 42
-     - 19
-     - 43
-     - 60
-     - 52
-     - 59
-     - 41
-     - 39
+.. include:: settling.rst
 
-Alpha code
-----------
+The real-number model settles up to a fifth faster than the transistors
+after the clamp release at slow_cold (see Alpha codes), so it checks these
+counts rather than setting them. On the model, with the sequencer RTL
+driving it, ready follows the settled output at every code and corner by
+24 ns or more (``make sweep``).
 
-The datasheet code is 6. ``loop_a1`` prints the gain-bandwidths of A1 and A2
-at each corner, and omega1/omega2 is 0.0808 at slow_cold, 0.0753 at tt and
-0.0751 at fast_hot, within the window of 0.0733 to 0.0827 around the designed
-0.0788. Code 6 then gives r = 5 a omega1/omega2 = 0.220, 0.205 and 0.205,
-inside 0.20 to 0.225, while codes 5 and 7 give 0.17 and 0.24 at tt.
+.. image:: wake_ready.png
+
+The curve shows the wake from power-down at code 6 and tt in the ``wake``
+bench of the CI run, with the routed sequencer on the kit's transistor-level
+cells.
+
+Alpha codes
+-----------
+
+The datasheet code is 6. With omega1/omega2 designed at 0.0788, code 6 gives
+r = 5 a omega1/omega2 near 0.215, and the model bench prints r at each
+corner from the A1 and A2 loop benches (row model_r, 0.20 to 0.225). Codes
+5 and 7 lie 17 % below and above it, so no code can trim a ratio error.
+
+The table below is ``make sweep``: every code at the three corners on the
+SystemVerilog real-number model (model/schkomp_model.sv), with the
+parameters that the model bench took from the block benches at each corner.
+The model's -3 dB bandwidth agrees with the transistors' at code 6 within
+2.1 % at every corner (row model_bandwidth). The peaking row of the
+specification holds at code 6. Code 11 peaks at about 1.6 dB at tt and
+fast_hot, both on the model and on the transistors (``ac`` prints
+peaking_db_code11), so codes above 9 are for uses that accept more peaking.
+
+.. include:: sweep.rst
 
 Characteristics
 ---------------

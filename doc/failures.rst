@@ -285,6 +285,27 @@ Ready before settling at code 1
    estimate. See the table of SETTLE_CYCLES in the datasheet for the
    values now in the sequencer.
 
+Flow and gate-level sequencer
+-----------------------------
+
+Synthesised netlist under another name
+   The flow script first checked for 1_synth.v, which this ORFS does not
+   write, and failed after a clean run. It checks 1_2_yosys.v, 6_final.v and
+   the routed files, and that the kit clock gate is still in 6_final.v.
+
+Flops undriven without their specify blocks
+   With the specify blocks stripped from the kit's cell models for Icarus,
+   the flops' delayed_* nets, which only the timing checks drive, were left
+   floating and every flop read unknown. ``scripts/strip_specify.py`` ties
+   each to its pin.
+
+Gate-level wake run time
+   A 500 ns segment of the wake with the routed sequencer took 354 s with
+   gear integration. Trapezoidal integration with KLU took 262 s, and the
+   bench uses them. trtol=20 or reltol=3e-4 cut it further to about 200 s
+   but moved the settled output by 0.2 to 0.3 mV, so neither is used. The
+   whole wake bench takes 22 to 24 minutes a corner.
+
 Real-number model
 -----------------
 
