@@ -204,7 +204,13 @@ driving it, ready follows the settled output at every code and corner by
 
 The curve shows the wake from power-down at code 6 and tt in the ``wake``
 bench of the CI run, with the routed sequencer on the kit's transistor-level
-cells.
+cells. In power-down the amplifiers' outputs are off and the gain resistors
+pull vout to the input (0.225 V here). When en_amp rises, about 690 ns after
+en, each amplifier's output jumps because its Miller capacitor keeps its
+powered-down charge, and vout peaks near 0.68 V before the clamped loop
+pulls it back toward the summing node. The clamp opens about 200 ns later,
+and ready rises about 80 ns after vout is within 0.5 mV of its value. The
+next stage must therefore not sample before ready.
 
 Alpha codes
 -----------
@@ -218,21 +224,24 @@ The table below is ``make sweep``: every code at the three corners on the
 SystemVerilog real-number model (model/schkomp_model.sv), with the
 parameters that the model bench took from the block benches at each corner.
 The model's -3 dB bandwidth agrees with the transistors' at code 6 within
-2.1 % at every corner (row model_bandwidth). The peaking row of the
+1.8 % at every corner in the CI run (row model_bandwidth). The peaking row of the
 specification holds at code 6. Code 11 peaks at about 1.6 dB at tt and
 fast_hot, both on the model and on the transistors (``ac`` prints
-peaking_db_code11), so codes above 9 are for uses that accept more peaking.
+peaking_db_code11), so code 11 is for uses that accept more peaking.
 
 .. include:: sweep.rst
 
 Characteristics
 ---------------
 
-The figures come from ``signoff run signoff/schkomp.toml`` in one CI run, at
-code 6, with a1 and alpha_ladder simulated from their extraction and the
-other blocks from their schematics with estimated wire loads between the
-blocks. The offset is the sigma of 30 mismatch samples. Noise is estimated
-from .noise.
+The figures come from ``signoff run signoff/schkomp.toml`` in the CI run of
+this revision, at code 6. In the last column, core means a1 and alpha_ladder
+simulated from their extraction and the bias, A2 and the feedback network
+from their schematics, with estimated wire loads between the blocks (signoff
+calls such a mixed netlist schematic). Gates means the sequencer's routed
+netlist on the kit's transistor-level cells. Model means the SystemVerilog
+real-number model, with its parameters from the block benches of the same
+run and corner.
 
 .. list-table::
    :header-rows: 1
@@ -242,81 +251,189 @@ from .noise.
      - tt
      - fast_hot
      - Limit
+     - From
    * - gain (V/V)
      - 3.9981
      - 3.9970
      - 3.9958
      - 3.96 to 4.04
+     - core
    * - -3 dB bandwidth (MHz)
      - 37.3
      - 43.4
      - 55.9
      - 10 or more
+     - core
    * - peaking (dB)
      - 0.88
      - 0.99
      - 0.98
      - 1.5 or less
+     - core
    * - settling of a 0.5 V step to 0.5 mV (ns)
      - 135
      - 121
      - 98
      - 200 or less
-   * - offset sigma at the summing node (mV)
+     - core
+   * - offset sigma at the summing node, 30 samples (mV)
      - 1.91
      - 1.95
      - 1.98
      - 3 or less
+     - core
    * - offset with no mismatch (mV)
      - 0.23
      - 0.14
      - 0.03
      - within 0.5 (project row)
+     - core
+   * - active power (mW)
+     -
+     - 1.045
+     -
+     - 1.6 or less
+     - core
+   * - powered-down current, vdda and vddd (uA)
+     -
+     - 0.650
+     -
+     - 2 or less
+     - core, gates
    * - wake from en to 0.5 mV (ns)
-     - 1027
-     - 990
-     - 967
+     - 1038
+     - 1000
+     - 977
      - 2000 or less
+     - core, gates
+   * - ready after the settled output, code 6 (ns)
+     - 42
+     - 80
+     - 103
+     - 0 or more (project row)
+     - core, gates
    * - phase margin of A1, A2, composite at code 11 (deg)
      - 102, 86, 69
      - 98, 78, 64
      - 98, 74, 61
      - 55, 55, 45
+     - core
    * - A2 gain-bandwidth with its load (MHz)
      - 129
      - 154
      - 187
      - 120 or more at slow_cold (project row)
+     - core
+   * - omega1/omega2
+     - 0.0808
+     - 0.0753
+     - 0.0751
+     - 0.0733 to 0.0827 (project row)
+     - core
    * - tap pole over omegaT
      - 11.0
      - 13.9
      - 13.3
      - 10 or more (project row)
+     - core
    * - bias start (ns)
      - 42
      - 39
      - 36
      - 500 or less
+     - schematic
    * - noise at 1 MHz, output over four (nV/rtHz)
      - 21.6
      - 22.1
      - 23.0
      - 25 (stretch)
+     - core, .noise
    * - bandwidth over A1 alone
      - 16.6
      - 17.3
      - 17.6
      - 2 (stretch)
+     - core
+   * - model -3 dB bandwidth (MHz)
+     - 37.1
+     - 44.2
+     - 55.2
+     -
+     - model
+   * - model bandwidth against the transistors (%)
+     - 0.75
+     - 1.79
+     - 1.41
+     - 15 or less
+     - model
+   * - r at code 6
+     - 0.2205
+     - 0.2055
+     - 0.2047
+     - 0.20 to 0.225 (project row)
+     - model bench
 
-Active power is 1.045 mW at tt with the output at mid-swing, and the
-powered-down current is 0.599 uA at tt, almost all of it the clock gate's
-clock pin with the 50 MHz clock running.
+The powered-down current at tt is almost all the routed sequencer's (0.64
+uA from vddd with the 50 MHz clock running and en low). At fast_hot it is
+3.1 uA, mostly the sequencer's leakage. The rshunt option that the
+gate-level runs need adds about 1 nA.
+
+Code 6 is the datasheet code. At codes 1 and 11 the ``ac`` bench gives 35.9
+and 51.0 MHz at tt, with 0.02 and 1.59 dB of peaking.
 
 .. image:: ac_response.png
 
 .. image:: step_response.png
 
-The curves are drawn by ``scripts/plots.py`` from the same run.
+.. image:: offset_histogram.png
+
+.. image:: noise_density.png
+
+The curves are drawn by ``scripts/plots.py`` (``make pictures``) from the
+same run: the ac response at three corners and at codes 1, 6 and 11, the
+step at three corners, the offset of the 30 samples at tt, and the noise
+density from .noise.
+
+Against A2 alone
+----------------
+
+``benches/a2_alone.sp`` builds A2 alone as the same inverting gain of four,
+with the composite's source, load and wire loads.
+``signoff sim signoff/schkomp.toml a2_alone ac step --corner
+tt,slow_cold,fast_hot`` gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - tt
+     - fast_hot
+   * - bandwidth, composite (MHz)
+     - 37.3
+     - 43.4
+     - 55.9
+   * - bandwidth, A2 alone (MHz)
+     - 29.0
+     - 34.8
+     - 44.7
+   * - settling, composite, worse edge (ns)
+     - 135
+     - 121
+     - 98
+   * - settling, A2 alone, worse edge (ns)
+     - 172
+     - 50
+     - 37
+
+The composite gives about 1.25 times the bandwidth of A2 alone. At tt and
+fast_hot A2 alone settles 2.4 to 2.7 times faster, because the composite's
+zero near omegaz leaves a slow term. At slow_cold the falling edge of A2
+alone has a slow tail to 0.5 mV (172 ns, against 39 ns on the rising edge),
+and the composite settles faster. What the composite buys is loop gain
+and an offset that is A1's alone. A2's loaded dc gain is about 150, so A2
+alone reaches a gain of only 3.86 to 3.90 in the same run (below the 3.96
+that the specification asks), against 3.996 to 3.998 for the composite.
 
 Drawn core
 ----------
@@ -361,6 +478,47 @@ the taps. The last two columns are measured by ``scripts/layout_rules.py``
 
 .. image:: layout_alpha_ladder.png
 
+Sequencer implementation
+------------------------
+
+The sequencer (rtl/wake_seq.sv) goes through the kit's stock ORFS flow for
+ihp-sg13g2 by ``flow/flow.sh`` (part of ``make build``), with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate
+in its SDC on a 50 MHz clock. The kit clock gate stays as instantiated. The
+routed netlist holds 235 cells (3,725 um2 of cells at 34 % utilization), and
+``flow/netlist.py`` turns it into a SPICE netlist of the kit's
+transistor-level cells, which the ``pd`` and ``wake`` benches simulate. The
+``flow`` bench of the CI run gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - routed DRC errors, antenna nets and pins, KLayout rules other than density
+     - 0
+     - 0
+   * - worst setup and hold slack at the slow corner (ns)
+     - 14.26 and 0.298
+     - 0 or more
+   * - worst setup and hold slack at the fast corner (ns)
+     - 15.33 and 0.125
+     - 0 or more
+
+KLayout's DRC of the block's GDS marks the density rules AFil.g, GFil.g,
+M1.j to M5.j, TM1.c and TM2.c once each. They are listed and not counted,
+because density is judged on the whole chip and a block this small cannot
+meet it alone.
+
+The self-checking testbench (tests/cases/wake_seq_tb.sv) runs all sixteen
+codes and drops en in every state. Its expectations (one-hot tap,
+alpha_err, SETTLE count) are generated from the settling table above by
+``scripts/settle_table.py``, not from the design. The reset test
+(tests/cases/wake_seq_reset.sv) covers power-up with rst_n and en both low,
+a reset while en is low and a reset with en high, on the RTL and on the
+routed netlist, and exits non-zero on any unknown output.
+
 Crossings
 ---------
 
@@ -374,9 +532,9 @@ Limitations
 
 The following are known and open. Each has its entry in ``signoff/pending``.
 
-- The real-number model, the sequencer's OpenROAD flow and the gate-level
-  sequencer in the pd and wake benches are not built yet, and the sequencer's
-  testbench still takes its count table from the design.
+- The sequencer's settling counts come from the transistor wake sweep and
+  not from the model's, because after the clamp release the model settles
+  up to a fifth faster than the transistors at slow_cold.
 - With slow devices and bcs passives at -40 C the tap pole falls to 5.7
   omegaT, and A1's second pole to 28.5 times its gain-bandwidth, while
   peaking is 0.80 dB and settling 97 ns there.

@@ -306,6 +306,17 @@ Gate-level wake run time
    but moved the settled output by 0.2 to 0.3 mV, so neither is used. The
    whole wake bench takes 22 to 24 minutes a corner.
 
+CI wall time
+   The whole CI run takes 37 min 48 s on 8 cores against the 30 minutes
+   aimed at, because the gate-level wake at code 6 takes about 33 minutes
+   at slow_cold with gear integration. Trapezoidal integration cut it to
+   about 24 minutes but stopped with "timestep too small" during the supply
+   ramp of the start from 0 V at slow_cold once the sequencer's counts
+   changed the routed netlist. A 25 ns ramp got through, but was not
+   taken, because nothing shows that it would hold for another netlist or
+   corner. It stays open as
+   ``ci_wall_time`` in ``signoff/pending``.
+
 Real-number model
 -----------------
 

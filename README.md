@@ -43,6 +43,8 @@ only), with the other blocks from their schematics and estimated wire loads
 between the blocks. signoff calls such a mixed netlist "schematic" in its
 report. "Extracted core" below means this netlist. Bias, A2 and the feedback
 network are not drawn, so no figure is from a fully extracted circuit.
+"Routed sequencer" means the sequencer's routed netlist on the kit's
+transistor-level cells.
 
 | Row | Limit | slow_cold | tt | fast_hot | From |
 |---|---|---|---|---|---|
@@ -53,18 +55,18 @@ network are not drawn, so no figure is from a fully extracted circuit.
 | settling | 200 ns or less | 135.0 | 121.1 | 98.1 | extracted core |
 | offset | sigma 3 mV or less | 1.91 | 1.95 | 1.98 | extracted core, 30 mismatch samples |
 | power | 1.6 mW or less | | 1.045 | | extracted core |
-| pd_current | 2 uA or less | | 0.599 | | extracted core, clock gate at transistor level |
-| wake | 2000 ns or less | 1027 | 990 | 967 | extracted core, sequencer RTL in d_cosim |
+| pd_current | 2 uA or less | | 0.650 | | extracted core, routed sequencer with the clock running |
+| wake | 2000 ns or less | 1038 | 1000 | 977 | extracted core, routed sequencer |
 | pm_a1 | 55 deg or more | 101.7 | 98.4 | 97.9 | extracted a1 |
 | pm_a2 | 55 deg or more | 86.0 | 78.2 | 74.1 | schematic A2, extracted ladder at its input |
 | pm_composite | 45 deg or more | 68.7 | 64.1 | 61.1 | extracted core |
 | bias_start | 500 ns or less | 42.5 | 38.9 | 36.4 | schematic bias |
-| model_bandwidth | 15 % or less | | not built | | pending |
+| model_bandwidth | 15 % or less | 0.75 | 1.79 | 1.41 | real-number model against the extracted core |
 | logic_bench | 0 failures | | 0 | | RTL in Icarus |
-| logic_reset | 0 unknowns | | 0 | | RTL in Icarus |
-| flow_violations | 0 | | not built | | pending |
-| slack_slow | 0 ns or more | | not built | | pending |
-| slack_fast | 0 ns or more | | not built | | pending |
+| logic_reset | 0 unknowns | | 0 | | RTL and routed netlist in Icarus |
+| flow_violations | 0 | | 0 | | ORFS routed, KLayout DRC (density left to the chip) |
+| slack_slow | 0 ns or more | | 0.298 | | ORFS, 1.08 V 125 C Liberty, 5 % derate |
+| slack_fast | 0 ns or more | | 0.125 | | ORFS, 1.32 V -40 C Liberty, 5 % derate |
 | noise (stretch) | 25 nV/rtHz or less | 21.6 | 22.1 | 23.0 | extracted core, estimated from .noise |
 | bandwidth_ratio (stretch) | 2 or more | 16.6 | 17.3 | 17.6 | extracted core |
 
@@ -73,8 +75,9 @@ run:
 
 | Row | Limit | slow_cold | tt | fast_hot | From |
 |---|---|---|---|---|---|
-| ready_settled | 0 ns or more | 43.2 | 80.0 | 102.6 | extracted core, sequencer RTL in d_cosim |
-| ready_settled_code1 | 0 ns or more | 421.6 | 618.3 | 787.0 | extracted core, sequencer RTL in d_cosim |
+| ready_settled | 0 ns or more | 42.2 | 80.1 | 102.6 | extracted core, routed sequencer |
+| ready_settled_code1 | 0 ns or more | 161.6 | 358.3 | 527.0 | extracted core, sequencer RTL in d_cosim |
+| model_r | 0.20 to 0.225 | 0.2205 | 0.2055 | 0.2047 | model bench (A1 and A2 loops) |
 | settling_slow_cold | 180 ns or less | 135.0 | | | extracted core |
 | offset_systematic | -0.5 to 0.5 mV, no mismatch | 0.227 | 0.139 | 0.031 | extracted core |
 | pm_composite_code11 | 55 deg or more | 68.7 | 64.1 | 61.1 | extracted core |
@@ -88,24 +91,28 @@ run:
 | a1_latchup_ties, alpha_ladder_latchup_ties | 20 um or less | | 10.8, 1.4 | | layout, scripts/layout_rules.py |
 | a1_wide_spacing, alpha_ladder_wide_spacing | 0 places | | 0, 0 | | layout, scripts/layout_rules.py |
 
-The verdict of that run is SIGNOFF OPEN: the four rows that the real-number
-model and the sequencer's flow still owe stand in
-[signoff/pending](signoff/pending) with their reasons, and .ci/run prints that
-list. In the same CI run `signoff run signoff/a1.toml` and
-`signoff run signoff/alpha_ladder.toml` end SIGNOFF PASS (zero DRC errors, LVS
-match, extracted netlist simulated at the three corners): a1 is 104.4 by
-56.6 um (5,911 um2, 201 fF of wiring) with a1_pm at 97.9 deg or more, and
-alpha_ladder is 59.9 by 13.7 um (819 um2, 118 fF of wiring) with its tap
-ratio at code 6 within 0.001 % of 6/11.
+Every planted fault is caught in the same run: bias_without_startup
+(bias_start), a1_miller_half (A1's Miller capacitor drawn at half its area,
+model_r), ready_without_reset (logic_reset), and settle_count_code3,
+settle_count_zero and code12_accepted (logic_bench). ladder_half_length is
+caught by LVS in `signoff run signoff/alpha_ladder.toml`. The verdict of the
+run is SIGNOFF PASS, and [signoff/pending](signoff/pending), which .ci/run
+prints, lists what stays open with its reason. In the same CI run
+`signoff run signoff/a1.toml` and `signoff run signoff/alpha_ladder.toml`
+end SIGNOFF PASS (zero DRC errors, LVS match, extracted netlist simulated at
+the three corners): a1 is 104.4 by 56.6 um (5,911 um2, 201 fF of wiring)
+with a1_pm at 97.9 deg or more, and alpha_ladder is 59.9 by 13.7 um (819
+um2, 118 fF of wiring) with its tap ratio at code 6 within 0.001 % of 6/11.
+The run took 37 min 48 s on 8 cores, of which the gate-level wake at slow_cold takes about 33 minutes.
 
-Outside CI, `make crossings` ran each block's shortest bench at the five
+Outside CI, `make sweep` ran every alpha code over the three corners on the
+real-number model ([doc/sweep.rst](doc/sweep.rst)), `make wake-sweep` ran
+the transistor wake at every code and wrote the settling table
+([doc/settling.rst](doc/settling.rst)) from which the sequencer's counts
+are taken, and `make crossings` ran each block's shortest bench at the five
 crossings of the corners ([doc/crossings.rst](doc/crossings.rst)). Every
-locked row holds there. Six figures fall outside a project row, a budget of
-the plan or the noise stretch row at slow_hot, slow_bcs or fast_wcs, and each
-is listed in signoff/pending with its reason.
-`make wake-sweep` ran the wake at all eleven codes over the three corners,
-and ready rose after the output settled at every code (the least margin is
-19 ns, at code 5 and slow_cold).
+locked row holds at the crossings, and the figures that fall outside a
+project row or a budget there are listed in signoff/pending.
 
 ## Use
 
@@ -115,17 +122,18 @@ verdict, and only SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer's d_cosim object from source and runs every bench of the whole circuit at the typical corner, printing each figure and its row |
+| `make` | builds everything and runs every bench at the typical corner side by side on the machine's cores, then prints the results table with each row's limit and figure (about 35 minutes, set by the gate-level wake) |
 | `make test` | builds, runs `signoff run` whole on each configuration in signoff/, then the project's own tests |
-| `make layout` | writes build/gds/a1.gds and build/gds/alpha_ladder.gds from the KLayout scripts in layout/ (part of `make build`) |
-| `make wake-sweep` | the wake bench at all eleven codes over the three corners, outside CI |
-| `make crossings` | each block's shortest bench at the crossings of the corners, outside CI, writing doc/crossings.rst |
+| `make build` | the d_cosim object, the GDS of a1 and alpha_ladder from layout/, the sequencer through ORFS (`flow/flow.sh`, about a minute on 4 cores) and its routed netlist as kit cells in SPICE |
+| `make sweep` | every alpha code over the three corners on the real-number model, writing doc/sweep.rst |
+| `make wake-sweep` | the transistor wake bench at every alpha code over the three corners, writing doc/settling.rst |
+| `make crossings` | each block's shortest bench at the crossings of the corners, writing doc/crossings.rst |
 | `make pictures` | redraws the datasheet curves from the last sign-off run and the layout pictures from the GDS |
 
-Also needed: ngspice 45 with d_cosim, Icarus Verilog, KLayout, Python 3 with
-NumPy, pytest and the klayout module, and the IHP SG13G2 kit under
-`$PDK_ROOT`. `scripts/plots.py`
-(with matplotlib) redraws the datasheet curves from the last run.
+Also needed: ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang,
+OpenROAD with ORFS in `$FLOW_HOME`, KLayout, Python 3 with NumPy, pytest and
+the klayout module, and the IHP SG13G2 kit under `$PDK_ROOT`.
+`scripts/plots.py` also needs matplotlib.
 
 ## Layout of the repository
 
@@ -133,9 +141,11 @@ NumPy, pytest and the klayout module, and the IHP SG13G2 kit under
 |---|---|
 | spice/ | one hand-written subcircuit a block: a1, a2, bias, alpha_ladder, feedback, and the macro schkomp |
 | rtl/ | the wake sequencer, its d_cosim wrapper and their build rules |
+| model/ | the SystemVerilog real-number model and its testbench |
+| flow/ | the ORFS configuration and script for the sequencer, its figures and the netlist conversion |
 | layout/ | the KLayout scripts that draw a1 and alpha_ladder from the kit's PCells |
-| benches/ | the ngspice decks, one a row, the measurement code they share, and the crossings configuration |
-| scripts/ | the layout rule measurement, the layout and datasheet pictures, the wake sweep and the crossings table |
+| benches/ | the ngspice decks, the measurement code they share, and the crossings configuration |
+| scripts/ | the model bench and sweep, the wake sweep and settling table, the sequencer's expectation table, the layout rule measurement, pictures and the crossings table |
 | signoff/ | the sign-off configurations (the whole circuit, and a1 and alpha_ladder drawn), the locked limits and the pending list |
-| tests/ | tests of the measurement code, the RTL testbenches, and planted faults |
-| doc/ | datasheet, design review, design failures |
+| tests/ | tests of the measurement code, the sequencer testbenches, and planted faults |
+| doc/ | datasheet, sweeps, design review, design failures |
