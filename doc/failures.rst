@@ -41,7 +41,7 @@ A2 second pole at fast_cold
    Rz was raised from 0.85 to 1.37 kOhm, giving 4.5 times.
 
 A1 gain-bandwidth read too close to its dominant pole
-   A1 has only 39 dB of DC gain into the 22 kOhm ladder, so reading |T| f at
+   A1 has only 39 dB of DC gain into the 22 kOhm ladder, so reading the loop gain times frequency at
    a twentieth of the crossing read low. The loop benches read it a decade
    below the crossing.
 
