@@ -67,7 +67,7 @@ def ngspice(name, folder):
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=1800)
+                                stderr=subprocess.STDOUT)
     text = open(log).read()
     if result.returncode != 0:
         raise MeasureError(f"ngspice {name} exited with {result.returncode}, see {log}")

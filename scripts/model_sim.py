@@ -44,7 +44,7 @@ class Model:
     def _run(self, command, log):
         with open(os.path.join(self.folder, log), "w") as handle:
             result = subprocess.run(command, cwd=self.folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=600)
+                                    stderr=subprocess.STDOUT)
         text = open(os.path.join(self.folder, log)).read()
         if result.returncode != 0 or "FATAL" in text or "error" in text.lower():
             raise MeasureError(f"{command[0]} failed, see {os.path.join(self.folder, log)}")
