@@ -77,6 +77,7 @@ let tap_pole_mhz = ac1.tap_pole_hz / 1e6
 let wt_mhz = below_a2 * gain_below_a2 / 5e6
 let tap_ratio = tap_pole_mhz / wt_mhz
 let tap_gain = ac1.tap_gain
-print tap_gain tap_pole_mhz wt_mhz tap_ratio
+let tap_error_pct = 100 * abs(tap_gain * 11 / 6 - 1)
+print tap_gain tap_error_pct tap_pole_mhz wt_mhz tap_ratio
 .endc
 .end

@@ -104,16 +104,56 @@ for index, net in enumerate(upper):
 for net, first, last in runs:
     rect(METAL1, left(first) + 0.02, HIGH_HEAD[0], left(last) + BODY_W - 0.02, HIGH_HEAD[1])
 
-# midpoints: nested U-shaped returns under the row
-TRACK_W = 0.2
-TRACK_PITCH = 0.4
-rect(METAL1, left(11) + 0.02, LOW_HEAD[0], left(12) + BODY_W - 0.02, LOW_HEAD[1])
-for unit in range(2, 12):
-    track_top = LOW_HEAD[0] - 0.18 - (unit - 2) * TRACK_PITCH
-    a, b = centre(12 - unit), centre(11 + unit)
-    rect(METAL1, a - 0.15, track_top - TRACK_W, b + 0.15, track_top)
-    rect(METAL1, a - 0.15, track_top - TRACK_W, a + 0.15, LOW_HEAD[1])
-    rect(METAL1, b - 0.15, track_top - TRACK_W, b + 0.15, LOW_HEAD[1])
+# midpoints: equal returns under the row
+# The return carries the ladder current, so every unit must see the same wire. Unit k has its
+# own level below the row, 11 - k deep. A Metal1 drop under each lower head reaches that level,
+# the left drop runs out on Metal2 to a turn near the left end, and Metal3 brings the return
+# back above it to the right drop. Every unit has the same via rows and nearly the same lane
+# length, and the turn of a deeper unit sits further right by just enough lane to make up for
+# its longer drops.
+DROP_W = 1.7
+LANE_W = 0.38
+LANE_PITCH = 0.6
+LANE_TOP = LOW_HEAD[0] - 0.2
+VIA = 0.19
+VIA_SPACE = 0.22
+VIA_COUNT = 4
+VIA_ROW = VIA_COUNT * VIA + (VIA_COUNT - 1) * VIA_SPACE
+TURN_GAP = 0.3
+
+# Metal1 against Metal2 to Metal3 per um at these widths, from the extraction's sheet
+# resistances (110 and 88 mohm per square)
+DROP_PER_LANE = (0.110 / DROP_W) / (0.088 / LANE_W)
+
+VIA1 = layout.layer(19, 0)
+VIA2 = layout.layer(29, 0)
+
+
+def via_row(layer, x, y):
+    for number in range(VIA_COUNT):
+        x1 = x - VIA_ROW / 2 + number * (VIA + VIA_SPACE)
+        rect(layer, x1, y - VIA / 2, x1 + VIA, y + VIA / 2)
+
+
+def level(unit):
+    return LANE_TOP - LANE_W / 2 - (11 - unit) * LANE_PITCH
+
+
+outer_turn = centre(1) - DROP_W / 2 - TURN_GAP - VIA_ROW / 2 - 0.14
+for unit in range(1, 12):
+    y = level(unit)
+    near, far = centre(12 - unit), centre(11 + unit)
+    turn = round(outer_turn + (level(11) - y) * DROP_PER_LANE, 2)
+    lane = (y - LANE_W / 2, y + LANE_W / 2)
+
+    for x in (near, far):
+        rect(METAL1, x - DROP_W / 2, lane[0], x + DROP_W / 2, LOW_HEAD[1])
+        via_row(VIA1, x, y)
+    rect(METAL2, turn - DROP_W / 2, lane[0], near + DROP_W / 2, lane[1])
+    rect(METAL2, far - DROP_W / 2, lane[0], far + DROP_W / 2, lane[1])
+    rect(METAL3, turn - DROP_W / 2, lane[0], far + DROP_W / 2, lane[1])
+    via_row(VIA2, turn, y)
+    via_row(VIA2, far, y)
 
 # transmission gates, one column per tap
 Y_N = 3.8
