@@ -373,3 +373,33 @@ Half power against 3 dB
    A test of the bandwidth extractor against a known second-order response
    first used the half-power frequency, 0.2 % away from the -3 dB one that
    the extractor reports. The test now solves for -3 dB.
+
+Ladder and gain units
+---------------------
+
+Ladder returns in series with the units
+   Each midpoint of alpha_ladder ran back on a nested Metal1 return 0.2 um
+   wide and (2k - 1) x 2.36 um long, which carries the ladder current.
+   Extracted with resistance the returns grew from 5.9 to 35 Ohm, the
+   code-6 ratio read 0.54033 and the worst tap 1.97 % off (``ladder_ratio``
+   at tt), where the capacitance-only extraction showed 0.00009 %. Every
+   unit now has a level of its own under the row, with Metal1 drops under
+   both heads, Metal2 out to a turn and Metal3 back, and four-cut via rows.
+   The turns of the deeper units sit further right to make up for their
+   longer drops, so every return extracts at 26.3 to 26.5 Ohm and the worst
+   tap is 0.06 % off (code 1). The cell grew from 819 to 975 um2, and the
+   tap pole at slow_cold went from 11.0 to 10.8 omegaT.
+
+Parallel halves in the ladder schematic
+   A try that was never run redrew each ladder unit in the schematic as two
+   parallel 1 by 5.5 um resistors. It changed the units that the layout and
+   the tap pole are set by, no longer matched the drawn series halves, and
+   left the returns as drawn, so it was reverted.
+
+Gain units too small to match
+   Rin of one 1 by 9.46 um unit and Rf of four spread the gain by 0.60 %
+   (sigma, 30 samples at tt, ``transfer``), with four samples below 3.96.
+   Each unit is now two 3 by 14.21 um halves in series, and the gain
+   spreads by 0.21 % at each corner. The network puts 17 fF on the summing
+   node at fast_hot where it put 3 fF, and pm_composite at code 11 fell
+   from 61.1 to 59.7 degrees there.
