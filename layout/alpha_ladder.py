@@ -104,14 +104,13 @@ for index, net in enumerate(upper):
 for net, first, last in runs:
     rect(METAL1, left(first) + 0.02, HIGH_HEAD[0], left(last) + BODY_W - 0.02, HIGH_HEAD[1])
 
-# midpoints: equal returns under the row
-# The return carries the ladder current, so every unit must see the same wire. Unit k has its
-# own level below the row, 11 - k deep. A Metal1 drop under each lower head reaches that level,
-# the left drop runs out on Metal2 to a turn near the left end, and Metal3 brings the return
-# back above it to the right drop. Every unit has the same via rows and nearly the same lane
-# length, and the turn of a deeper unit sits further right by just enough lane to make up for
-# its longer drops.
+# midpoints: one return per unit under the row
+# Each return carries the ladder current, so every unit must get the same wire. Unit k runs on its
+# own level, 11 - k below the row: Metal1 drops under both lower heads, Metal2 from the left drop
+# out to a turn, and Metal3 back over it to the right drop. A deeper unit turns further right, by
+# as much lane as its longer drops add.
 DROP_W = 1.7
+# just under 0.39 um, above which Metal2 and Metal3 need the wide-line space
 LANE_W = 0.38
 LANE_PITCH = 0.6
 LANE_TOP = LOW_HEAD[0] - 0.2
@@ -121,8 +120,7 @@ VIA_COUNT = 4
 VIA_ROW = VIA_COUNT * VIA + (VIA_COUNT - 1) * VIA_SPACE
 TURN_GAP = 0.3
 
-# Metal1 against Metal2 to Metal3 per um at these widths, from the extraction's sheet
-# resistances (110 and 88 mohm per square)
+# drop against lane resistance per um, at the extraction's 110 and 88 mohm per square
 DROP_PER_LANE = (0.110 / DROP_W) / (0.088 / LANE_W)
 
 VIA1 = layout.layer(19, 0)
