@@ -12,7 +12,7 @@ vena en_a_in 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 3.04u 0 3.041u {vdd})
 xbufa en_a en_a_in vdda 0 sg13g2_buf_1
 xa en_a pb1a pb2a vdda 0 bias
 xl1a sinka pb1a vloada vloada sg13_lv_pmos w=200u l=0.5u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
-xl2a sinka pb2a vloada vloada sg13_lv_pmos w=570u l=0.5u ng=114 ad=108.3p as=109.8p pd=613.3u ps=623.9u
+xl2a sinka pb2a vloada vloada sg13_lv_pmos w=540u l=0.5u ng=108 ad=102.6p as=104.1p pd=581.04u ps=591.64u
 xma mirra pb2a vloada vloada sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 vma mirra sinka 0
 
@@ -23,7 +23,7 @@ vdb sinkb 0 pwl(0 0 10n 0 110n 0.6)
 xbufb en_b vddb vddb 0 sg13g2_buf_1
 xb en_b pb1b pb2b vddb 0 bias
 xl1b sinkb pb1b vloadb vloadb sg13_lv_pmos w=200u l=0.5u ng=40 ad=38p as=39.5p pd=215.2u ps=225.8u
-xl2b sinkb pb2b vloadb vloadb sg13_lv_pmos w=570u l=0.5u ng=114 ad=108.3p as=109.8p pd=613.3u ps=623.9u
+xl2b sinkb pb2b vloadb vloadb sg13_lv_pmos w=540u l=0.5u ng=108 ad=102.6p as=104.1p pd=581.04u ps=591.64u
 xmb mirrb pb2b vloadb vloadb sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 vmb mirrb sinkb 0
 

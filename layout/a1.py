@@ -260,7 +260,6 @@ enable = [
     # name, kind, Activ x, w, left strip net, right strip net, gate net
     ("xinvn", "nmos", -19.3, 0.5, "vssa", "enb_low", "en"),
     ("xsbn", "nmos", -17.9, 2.0, "pg_enable", "pbias", "en"),
-    ("xsbp", "pmos", -16.3, 2.0, "pg_enable", "pbias", "enb"),
     ("xoffp", "pmos", -14.7, 1.0, "vdda", "pg_enable", "en"),
     ("xinvp", "pmos", -13.1, 1.0, "vdda", "enb_low", "en"),
 ]
@@ -276,9 +275,19 @@ for name, kind, x, w, left_net, right_net, gate in enable:
             hline("Metal1", y + 0.25, SPINE_X - 0.15, sx, 0.2)
         else:
             m1_to(sx, y, TRACK[net])
+# The pmos half of the bias switch is five 2 um fingers, because at slow_cold both halves are
+# barely on and 2 um left pg lagging pbias enough to cost 8 dB of supply rejection at 1 MHz.
+XSBP_X = -11.4
+fingers = mos("pmos", XSBP_X, ENABLE_TOP - 2.0, 10, 0.13, 5)
+gate_contacts = [XSBP_X + 0.405 + k * pitch(0.13) for k in (0, 2, 4)]
+pad_y = gate_bar(XSBP_X, ENABLE_TOP - 2.0, 2.0, 0.13, 5, "top", gate_contacts)
+for x in gate_contacts:
+    m1_to(x, pad_y, TRACK["enb"])
+for i, sx in enumerate(fingers):
+    m1_to(sx, ENABLE_TOP - 2.0, TRACK["pg_enable" if i % 2 else "pbias"])
 ptap(-20.01, ENABLE_TOP - 0.45)
 vline("Metal1", SPINE_X, RAIL_BOTTOM[0], ENABLE_TOP - 0.05, 0.3)
-rect("NWell", -16.7, RAIL_TOP[0], -11.9, ENABLE_TOP + 0.31)
+rect("NWell", -16.7, RAIL_TOP[0], XSBP_X + 3.3, ENABLE_TOP + 0.31)
 rect("NWell", -20.3, TAIL_Y - 0.31, 20.3, RAIL_TOP[1] + 0.5)
 
 # pg down to the gates of xm5 and xm7
@@ -319,7 +328,7 @@ extent = {
     "g_o1": (-10.05, 10.05), "g_d1": (-8.85, 8.85),
     "out": (-7.4, 24.3), "o1": (-10.05, 15.65), "d1": (-8.85, 8.85),
     "inp": (-1.5, 20.36), "inn": (-4.15, 4.15), "tail": (-17.6, 17.6), "n7": (-8.3, 22.85),
-    "pg": (-18.0, 17.6), "pg_enable": (-17.9, -13.9), "pbias": (-17.4, -15.5),
+    "pg": (-18.0, 17.6), "pg_enable": (-17.9, XSBP_X + 2.8), "pbias": (-17.4, XSBP_X + 2.6),
     "enb_low": (-18.8, -11.75), "en": (-19.05, -12.55), "enb": (-16.05, 12.455),
 }
 for net, (x1, x2) in extent.items():

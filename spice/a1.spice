@@ -5,12 +5,15 @@
 xinvp enb en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xinvn enb en vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xsbn pbias en pg vssa sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xsbp pbias enb pg vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* At slow_cold both switch halves are barely on with pbias mid-rail, and 2u left pg lagging pbias
+* enough to cost 8 dB of supply rejection at 1 MHz.
+xsbp pbias enb pg vdda sg13_lv_pmos w=10u l=0.13u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u
 xoffp pg en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xoffn o1 enb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input stage, a2's tail source and pair
-* 38 mv above saturation at slow_cold, drawn as two 50u ng=10 halves on either side of xm7
+* 49 mv above saturation at slow_cold (40 mv with vref at 0.36 v), drawn as two 50u ng=10 halves
+* on either side of xm7
 xm5a tail pg vdda vdda sg13_lv_pmos w=50u l=0.5u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
 xm5b tail pg vdda vdda sg13_lv_pmos w=50u l=0.5u ng=10 ad=9.5p as=11p pd=53.8u ps=64.4u
 * each pair device is two ng=2 halves in common centroid (22.4u ng=4 in all)

@@ -10,9 +10,10 @@ xoffp pg en vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 xoffn o1 enb vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input stage
-* 20 units, 98 ua at tt and 73 ua at slow_cold, where it is 38 mV above saturation
+* 20 units, 96 ua at tt and 66 ua at slow_cold, where it is 49 mV above saturation (40 mV with
+* vref at 0.36 V)
 xm5 tail pg vdda vdda sg13_lv_pmos w=100u l=0.5u ng=20 ad=19p as=20.5p pd=108u ps=118u
-* gm/id 12.1 at slow_cold and 9.4 at tt, 49 ua at tt
+* gm/id 12.7 at slow_cold and 9.4 at tt, 48 ua at tt
 xm1 d1 inn tail tail sg13_lv_pmos w=22.4u l=0.7u ng=4 ad=4.26p as=5.94p pd=23.9u ps=35.7u
 xm2 o1 inp tail tail sg13_lv_pmos w=22.4u l=0.7u ng=4 ad=4.26p as=5.94p pd=23.9u ps=35.7u
 xm3 d1 d1 vssa vssa sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.4u
@@ -21,13 +22,14 @@ xm4 o1 d1 vssa vssa sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=
 * output stage
 * gm 6.2 mS at slow_cold and tt
 xm6 out o1 vssa vssa sg13_lv_nmos w=60u l=0.3u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u
-* 94 units, 498 ua at tt (a2 draws 595 ua), saturation voltage 0.12 V at slow_cold
-xm7 out pg vdda vdda sg13_lv_pmos w=470u l=0.5u ng=94 ad=89.3p as=90.8p pd=505.7u ps=516.3u
+* 88 units, 448 ua at tt (a2 draws 545 ua), saturation voltage 0.12 V at slow_cold. 94 units
+* put the power 0.2 % over its 1.6 mW at fast_hot.
+xm7 out pg vdda vdda sg13_lv_pmos w=440u l=0.5u ng=88 ad=83.6p as=85.1p pd=473.44u ps=484.04u
 
 * compensation
 * 1.4 kohm, left-half-plane zero near 400 MHz
 xrz o1 cz vssa rppd w=1u l=5u
-* 340 fF, gbw 129, 154 and 187 MHz at slow_cold, tt and fast_hot with the real load
+* 340 fF, gbw 122, 154 and 188 MHz at slow_cold, tt and fast_hot with the real load
 xcc cz out cap_cmim w=15u l=15u
 
 * wiring

@@ -2,7 +2,7 @@
 .subckt bias en pbias1 pbias2 vdda vssa
 
 * core pair, ratio 4
-* unit at a2's pair current density (4.8 ua in 2.24 um against 49 ua in 22.4 um at tt), l as the pair
+* unit at a2's pair current density (4.8 ua in 2.24 um against 48 ua in 22.4 um at tt), l as the pair
 * The core is four units wide, because at one unit its noise reached a1 through pbias1 as 15.5 of
 * the 25.4 nV/rtHz at slow_cold (7.7 of 21.5 at four units, for 29 ua more at tt).
 xp1 pg pg vdda vdda sg13_lv_pmos w=8.96u l=0.7u ng=4 ad=1.702p as=2.374p pd=10.48u ps=15.56u
@@ -29,11 +29,12 @@ xpc nc pg vdda vdda sg13_lv_pmos w=2.24u l=0.7u ng=1 ad=0.7616p as=0.7616p pd=5.
 xcb nc nc vssa vssa sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * line reference gate
-* vr is 0.44, 0.38 and 0.33 V at slow_cold, tt and fast_hot, and 0.40 V at ss and 85 C.
-* The short diode's threshold falls faster with temperature than the 1.7u/2u one did, which
-* held vr at 0.45 V at ss and 85 C and left the tails 67 mV in triode there (24 mV now).
+* vr is 0.37, 0.28 and 0.21 V at slow_cold, tt and fast_hot. At slow_cold, where the tails are
+* shortest of headroom, it sits within 20 mV of the inputs' 0.35 V, so each line replica sees its
+* tail's drain voltage and both leave vdda together. The 1.4u diode put vr at 0.44 V there and
+* left xp3 and xp4 in triode: pbias moved 1.21 times vdda and the output 18 dB below it at 1 MHz.
 xpr vr pg vdda vdda sg13_lv_pmos w=2.24u l=0.7u ng=1 ad=0.7616p as=0.7616p pd=5.16u ps=5.16u
-xnr vr vr vssa vssa sg13_lv_nmos w=1.4u l=0.5u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+xnr vr vr vssa vssa sg13_lv_nmos w=8.4u l=0.5u ng=6 ad=1.596p as=2.016p pd=10.68u ps=14.08u
 
 * pbias1 line, 3 units
 xn3 n3 nb vssa vssa sg13_lv_nmos w=6u l=2u ng=3 ad=1.44p as=1.44p pd=9.44u ps=9.44u
@@ -45,15 +46,9 @@ xp3 r3 pbias1 vdda vdda sg13_lv_pmos w=15u l=0.5u ng=3 ad=3.6p as=3.6p pd=21.44u
 xn4 n4 nb vssa vssa sg13_lv_nmos w=12u l=2u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 xc4 pbias2 nc n4 vssa sg13_lv_nmos w=24u l=0.5u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
 * A pair-density device with its gate at vr holds each line diode's drain near the drains of the
-* tail sources that it feeds. A plain diode gave a2's tail 10 % less than its share at slow_cold,
-* where the tail has 0.15 V across it, and a gain-bandwidth spread of 1.64. vr sits 0.09 V above
-* the inputs' 0.35 V at slow_cold, so xp4 runs at 0.08 V and the tail gets 73 ua against the 65 ua
-* of an exact replica (spread 1.45 against 1.55). There the tail moves about 0.3 % a millivolt of vr.
-* At tt xp4 has 0.28 V against the tail's 0.31 V, and at fast_hot xq4 is in triode. The same offset
-* pushes the tails further into triode where they are short of headroom: at ss and 85 C the tail gets 104 ua
-* (97 ua with an exact replica), 24 mV into triode, and at ss and -40 C with bcs passives 149 ua
-* (89 ua), 64 mV into triode. Only an exact replica keeps the latter saturated, at the cost of the
-* spread.
+* tail sources that it feeds, so the tails get their share of the line current at slow_cold
+* (66 ua in a2) and the line follows them when vdda moves. At tt and fast_hot vr is below the
+* inputs, and the tails, well clear of triode, get within 2 % of their share.
 xq4 pbias2 vr r4 r4 sg13_lv_pmos w=13.44u l=0.7u ng=6 ad=2.554p as=3.226p pd=15.72u ps=20.8u
 xp4 r4 pbias2 vdda vdda sg13_lv_pmos w=30u l=0.5u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u
 
