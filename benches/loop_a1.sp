@@ -23,9 +23,20 @@ ctap tap 0 120f
 * a2 as in its own loop bench, for the ratio of the gain-bandwidths
 .include benches/a2_loop.inc
 
+* a1 is drawn and its extracted devices are renumbered, so its tail margin is read from one finger
+* of the tail source copied here, held at the gate and drain voltages of the drawn one
+bprobe_gate probe_gate 0 v=v(xdut.pg)
+bprobe_drain probe_drain 0 v=v(xdut.tail)
+xprobe probe_drain probe_gate vdda vdda sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
 .csparam fstart=1k fstop=10g
 .control
 set num_threads=1
+
+* tail source headroom at the operating point
+op
+let tail_margin_mv = 1000*(@n.xprobe.nsg13_lv_pmos[vds] - @n.xprobe.nsg13_lv_pmos[vdss])
+print tail_margin_mv
 .endc
 .include benches/tian.inc
 
@@ -58,8 +69,6 @@ let phase_a1 = 180 / pi * cph(loop_a1)
 meas ac second_pole_a1_hz when phase_a1=-135 fall=1
 let p2_over_gbw = second_pole_a1_hz / (below_a1 * gain_below_a1)
 
-* a1 is drawn, and its extracted devices are renumbered, so no device of xdut is probed here.
-* Its tail source is a copy of a2's, whose margin loop_a2 prints.
 print gbw_a2_mhz omega_ratio p2_over_gbw
 .endc
 .end
