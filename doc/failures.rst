@@ -385,29 +385,29 @@ Bias lines following the supply at slow_cold
    the output at 100 kHz, 1 MHz and 10 MHz at slow_cold, against 66.4,
    43.7 and 11.8 dB at tt. With pbias held at a fixed drop below vdda the
    circuit still gave only 27.5 dB at 1 MHz, and with a1 on a clean supply
-   50.6 dB (scratch copies of the deck). A reference diode six times as
-   wide (8.4u/0.5u) puts vr at 0.37 V at slow_cold, where each line replica
-   then sees its tail's drain voltage, and pbias moves 1.03 times vdda.
-   1 MHz rose to 29.0 dB.
+   50.6 dB (scratch copies of the deck). A wider reference diode puts vr
+   within 20 mV of the inputs at slow_cold (0.37 V at 8.4u/0.5u), so each
+   line replica sees its tail's drain voltage, and pbias moves 1.03 times
+   vdda. With the diode alone (11.2u in that trial) the rejection at 1 MHz
+   rose only to 29.0 dB.
 
 A1's bias switch at slow_cold
    The rest was a1's own bias switch. With pbias at 0.57 V at slow_cold,
    the nmos half has 0.51 V of gate drive against a threshold of 0.57 V,
    and the pmos half 0.57 V against 0.61 V, so the 2 um transmission gate
-   was 62 kOhm. Against the gates of the tail and output
-   sources, pg then lagged pbias by 2 degrees at 1 MHz and fell 1.3 %
-   short of it, which the output source turns into current. Shorting the
-   switch gave 42.9 dB at 1 MHz. The pmos half widened to 10 um (five
-   fingers) gives 37.3 dB. Widening a2's switch as well added 0.2 dB and
-   was not kept.
+   was 62 kOhm. Against the gates of the tail and output sources, pg then
+   lagged pbias by 2 degrees at 1 MHz and fell 1.3 % short of it, which
+   the output source turns into current. Shorting the switch gave 42.9 dB
+   at 1 MHz. The pmos half widened to 10 um (five fingers) gives 37.3 dB.
+   Widening a2's switch as well added 0.2 dB and was not kept.
 
-vr between the two
-   A 2.8u reference diode (vr near 0.40 V at slow_cold) kept a2 at 124 MHz
-   but gave 30.5 dB at 1 MHz, and a 5.6u one 36.4 dB at 122.5 MHz. The
-   8.4u diode gives 37.3 dB at 122.1 MHz. The exact replica costs a2 the
-   current that the raised vr gave it at slow_cold (65 against 73 uA), so
-   a2_gbw_slow_cold is down from 129.4 to 122.1 MHz. With vr below the
-   inputs at tt the tt rejection at 1 MHz is 39.1 dB against 43.7 dB
+Reference diode width
+   A 2.8u reference diode (vr about 0.40 V at slow_cold) kept a2 at 124
+   MHz but gave 30.5 dB at 1 MHz, and a 5.6u one 36.4 dB at 122.5 MHz. The
+   8.4u diode gives 37.3 dB at 122.1 MHz. The near-exact replica costs a2
+   the current that the raised vr gave it at slow_cold (66 against 73 uA),
+   so a2_gbw_slow_cold is down from 129.4 to 122.1 MHz. With vr below the
+   inputs at tt, the tt rejection at 1 MHz is 39.1 dB against 43.7 dB
    before.
 
 Power at fast_hot

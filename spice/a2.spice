@@ -22,8 +22,8 @@ xm4 o1 d1 vssa vssa sg13_lv_nmos w=6u l=0.3u ng=2 ad=1.14p as=2.04p pd=6.76u ps=
 * output stage
 * gm 6.2 mS at slow_cold and tt
 xm6 out o1 vssa vssa sg13_lv_nmos w=60u l=0.3u ng=12 ad=11.4p as=12.9p pd=64.6u ps=75.2u
-* 88 units, 448 ua at tt (a2 draws 545 ua), saturation voltage 0.12 V at slow_cold. 94 units
-* put the power 0.2 % over its 1.6 mW at fast_hot.
+* 88 units, 446 ua at tt with the output at mid-swing (a2 draws 542 ua), saturation voltage
+* 0.12 V at slow_cold. 94 units put the power 0.2 % over its 1.6 mW at fast_hot.
 xm7 out pg vdda vdda sg13_lv_pmos w=440u l=0.5u ng=88 ad=83.6p as=85.1p pd=473.44u ps=484.04u
 
 * compensation
