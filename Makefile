@@ -10,7 +10,7 @@ all: typical
 include rtl/rtl.mk
 include flow/flow.mk
 
-build: cosim layout flow gate-models
+build: cosim counts layout flow gate-models
 
 # drawn cells, one KLayout script each
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

@@ -12,9 +12,12 @@ RTL_SEQUENCER := rtl/wake_seq.sv $(RTL_BUILD)/sg13g2_lgcp_1.v $(RTL_CELLS)/sg13g
 GATES_NETLIST ?= build/flow/results/ihp-sg13g2/wake_seq/base/6_final.v
 GATES_CELLS := $(RTL_BUILD)/sg13g2_stdcell_functional.v $(RTL_CELLS)/sg13g2_udp.v
 
-.PHONY: cosim wake_seq_tb logic_bench reset_test
+.PHONY: cosim counts wake_seq_tb logic_bench reset_test
 
 cosim: $(RTL_BUILD)/wake_seq_cosim.vvp
+
+# the phase counts as SPICE parameters, for the wake phases bench
+counts: $(RTL_BUILD)/wake_counts.inc
 
 wake_seq_tb: $(RTL_BUILD)/wake_seq_tb.vvp
 	vvp -n $<
@@ -62,6 +65,9 @@ $(RTL_BUILD)/sg13g2_stdcell_functional.v: $(RTL_CELLS)/sg13g2_stdcell.v scripts/
 
 $(RTL_BUILD)/wake_seq_expected.svh: doc/settling.rst scripts/settle_table.py
 	$(RTL_PYTHON) scripts/settle_table.py $< $@
+
+$(RTL_BUILD)/wake_counts.inc: rtl/wake_seq.sv scripts/wake_counts.py
+	$(RTL_PYTHON) scripts/wake_counts.py $< $@
 
 $(RTL_BUILD)/wake_seq_cosim.vvp: rtl/wake_seq_cosim.sv $(RTL_SEQUENCER)
 	$(RTL_IVERILOG) -s wake_seq_cosim -o $@ $^

@@ -65,13 +65,12 @@ def step_response():
 
 
 def wake_with_ready():
-    data = load("wake", "tt", "wake.dat")
+    data = load("wake_pd", "tt", "wake.dat")
     time, vout, ready, en = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
-    # en rises with the supplies and again after its 1 us low: the second is the start from power-down
     rising = np.nonzero((en[1:] > 0.6) & (en[:-1] <= 0.6))[0]
-    if len(rising) != 2:
-        sys.exit(f"plots: {len(rising)} rising edges of en in the wake run, 2 expected")
-    start = time[rising[1]]
+    if len(rising) != 1:
+        sys.exit(f"plots: {len(rising)} rising edges of en in the wake_pd run, 1 expected")
+    start = time[rising[0]]
     window = time >= start - 50e-9
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True,
                                          gridspec_kw={"height_ratios": [3, 1]})
