@@ -373,3 +373,24 @@ Half power against 3 dB
    A test of the bandwidth extractor against a known second-order response
    first used the half-power frequency, 0.2 % away from the -3 dB one that
    the extractor reports. The test now solves for -3 dB.
+
+Shorter wake
+------------
+
+Wake of 700 ns
+   BIAS_CYCLES and AMP_CYCLES were cut to 3 and 25, each phase 1.5 times
+   the slowest over the three corners of what ``wake_phases`` measures: the
+   bias lines within 0.5 % of final 35 ns after en_bias, and the clamped
+   output within 0.5 mV of final 322 ns after en_amp, both at slow_cold
+   (174 and 134 ns at tt and fast_hot). The gate-level wake then takes
+   760 ns at tt and 766 ns at slow_cold against the 700 ns aimed at, of
+   which 80 ns pass before en_bias and 120 to 126 ns after the clamp
+   release. The AMP phase is set by slow_cold alone. There, 200 ns after
+   en_amp, the bias lines are within 0.05 % of final while the clamped
+   output is still 8.5 mV away and approaches with a time constant near
+   36 ns, so the tail is the clamped loop's own and not the bias. Meeting
+   700 ns with the 1.5 margin needs that settling under about 280 ns at
+   slow_cold (21 cycles), a change to the amplifiers or the clamp rather
+   than to the sequencer. Only this one attempt was made. The rows
+   ``wake_short`` and ``wake_short_powered_down`` stay open in
+   ``signoff/pending``.
