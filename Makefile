@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := $(shell awk '/^\[\[bench\]\]/ {take = 1; next} take && /^name = / {gsub(/"/, "", $$3); print $$3; take = 0}' signoff/schkomp.toml)
 
-.PHONY: all build layout pictures typical test signoff unit wake-sweep sweep crossings clean
+.PHONY: all build layout pictures typical test signoff unit wake-phases wake-sweep sweep crossings clean
 
 all: typical
 
@@ -40,6 +40,10 @@ signoff: build
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# BIAS_CYCLES and AMP_CYCLES from the wake phases at the three corners, written into the RTL
+wake-phases: build
+	$(PYTHON) scripts/phase_counts.py
 
 # every alpha code over the three corners, outside CI (a few minutes on 8 cores)
 wake-sweep: build
