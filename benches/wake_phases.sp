@@ -22,10 +22,11 @@ xsample_c sample 0 cap_cmim w=36.5u l=36.5u
 
 * start from 0 V, then from power-down after a running burst
 * Each phase runs far longer than the sequencer gives it, so the final values
-* are read at the end of the phase. en_bias rises 70 ns after en would, as
-* with the gate-level sequencer, and en stays low for 1 us between the starts.
-.param tb0=70n ta0={tb0 + 1u} tr0={ta0 + 0.8u} toff={tr0 + 0.4u}
-.param tb1={toff + 1u + tb0} ta1={tb1 + 1u} tr1={ta1 + 0.8u} tstop={tr1 + 0.1u}
+* are read at the end of the phase. en_bias rises at 100 ns, as in the wake
+* bench, and 80 ns after en would in the second start, and en stays low for
+* 1 us between the starts.
+.param tb0=100n ta0={tb0 + 1u} tr0={ta0 + 0.8u} toff={tr0 + 0.4u}
+.param tb1={toff + 1.08u} ta1={tb1 + 1u} tr1={ta1 + 0.8u} tstop={tr1 + 0.1u}
 .param edge=0.2n
 ven_bias en_bias 0 pwl(0 0 {tb0} 0 {tb0 + edge} {vddd} {toff} {vddd} {toff + edge} 0
 + {tb1} 0 {tb1 + edge} {vddd})
