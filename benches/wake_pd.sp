@@ -1,6 +1,6 @@
 wake from power-down at the datasheet code, with the routed sequencer on the kit's cells
 .param code=6
-.param ten=1u tstop=1.94u tmax=1n
+.param ten=1u tstop=1.86u tmax=1n
 .csparam from_zero=0
 .include spice/schkomp.spice
 .include build/gates/wake_seq.spice

@@ -6,10 +6,11 @@ sampling switch and 2 pF capacitor of an ADC. It is built on the 1.2 V
 sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V between -40 and
 85 C. It is meant for a sensor interface that powers it up for each burst of
 conversions, and a wake sequencer brings it from power-down to a settled
-output in about 1 us.
+output in about 0.7 us.
 
-Signal ground is the 0.35 V reference vref. The output swings from 0.35 to
-0.85 V, so the input runs from 0.35 V down to 0.225 V.
+Signal ground is the reference vref, 0.35 V within 10 mV. The output swings
+from vref to vref + 0.5 V (0.35 to 0.85 V), so the input runs from vref down
+to vref - 0.125 V.
 
 Operation
 ---------
@@ -25,7 +26,15 @@ path, so the gate's resistance sets no ratio.
 With gain-bandwidths omega1 and omega2 and a feedback factor of 1/5, the
 closed loop has a pole pair at sqrt(a omega1 omega2 / 5), with a = alpha/11,
 and Q^2 = r = 5 a omega1 / omega2. A2 alone sets the damping term
-omegaT = omega2/5, and so the bandwidth and the settling. A1 and the tap set
+omegaT = omega2/5, and so the bandwidth and the settling. In these
+relations, and in the rows omega_ratio, tap_pole and model_r, omega1 and
+omega2 are the unity-gain frequencies of the ``loop_a1`` and ``loop_a2``
+benches, each amplifier in its own loop with its in-circuit load. A2's
+second pole and nulling zero lie outside this first-order form, so A2 alone
+at a gain of four (``a2_alone``) is @A2FAST@ faster than omega2/5 predicts
+(see Against A2 alone). The real-number model carries a fitted pole and
+zero for each amplifier and agrees with the transistors' bandwidth within
+the model_bandwidth figure below. A1 and the tap set
 Q, the loop gain at low frequency and the offset, which is A1's alone. A1 is
 a scaled replica of A2's input stage on the same bias, so omega1/omega2 is a
 ratio of currents and capacitors.
@@ -43,14 +52,21 @@ of ratio 4 whose unit runs at the input pairs' current density, so the
 pairs' gm follows 1/R of its rppd resistor, and A2's gain-bandwidth moves
 only with the passives. A cascoded NMOS mirror holds the unit current within
 3 % over the supply range, and each line that feeds an amplifier copies the
-tail source's drain voltage through a pair-density device. The core starts
+tail source's drain voltage through a pair-density device. The gate of that
+device, vr, comes from a reference diode and sits within 20 mV of the
+inputs at slow_cold (0.37 V), so the line replicas stay saturated with the
+tail sources, and the tail currents follow the bias rather than the supply. The core starts
 from the zero-current state through a start-up device, which stays armed
 while the bias runs, and the bias draws no current when en_bias is low.
 
 The ladder is eleven 750 Ohm rppd units, each drawn as two halves placed
 mirror-symmetrically about the centre of the row, so every tap ratio holds
-under a linear gradient. The gain resistors are rppd units of 2.5 kOhm: Rin
-is one unit and Rf four in series. A clamp gate across Rf, closed by the
+under a linear gradient. The return wire of every unit has the same length
+on each metal, so the wiring in series with the units is equal and the tap
+ratios hold with the wire resistance extracted. The gain resistors are rppd
+units of 2.5 kOhm, each two 3 by 14.21 um halves in series: Rin is one unit
+and Rf four in series. Their area holds the gain within 0.21 % (sigma) over
+mismatch. A clamp gate across Rf, closed by the
 clamp pin, runs the composite at unity feedback with the output at the
 summing node while the amplifiers start.
 
@@ -79,7 +95,7 @@ Pins
      - control buffers and sequencer, same range
    * - vref
      - input
-     - 0.35 V signal ground
+     - signal ground, 0.35 V within 10 mV
    * - vin
      - input
      - signal input, into Rin
@@ -159,13 +175,13 @@ changes during a burst take effect at the next burst. sel is all zero in OFF.
      - 0
      - 1
      - 0
-     - 30 cycles
+     - 3 cycles
    * - AMP
      - 1
      - 1
      - 1
      - 0
-     - 10 cycles
+     - 20 cycles
    * - SETTLE
      - 1
      - 1
@@ -180,7 +196,16 @@ changes during a burst take effect at the next burst. sel is all zero in OFF.
      - en low
 
 The tap (sel) and alpha_err are loaded from the agreed sample when LATCH
-ends, so sel stays zero in LATCH. BIAS_CYCLES is 30 and AMP_CYCLES 10.
+ends, so sel stays zero in LATCH.
+
+BIAS_CYCLES (3) and AMP_CYCLES (20) come from the ``wake_phases`` bench,
+which drives the enables and the clamp as pins at both starts and the three
+corners. The bias lines pbias1 and pbias2 come within 0.5 % of their final
+value @BIASSETTLE@ after en_bias, and the clamped output within 0.5 mV of its
+final value @CLAMPSETTLE@ after en_amp, both slowest at slow_cold. Each phase
+is at least 1.5 times that time, and ``make wake-phases`` writes the counts
+into the RTL. The bench reads the counts back from the RTL, and the rows
+bias_phase_margin and amp_phase_margin hold the margin.
 
 SETTLE_CYCLES, the count from the clamp release to ready, depends on the
 code, because the slow term near omegaz lengthens the settling at low codes.

@@ -327,8 +327,97 @@ stretch row, and each stays open in ``signoff/pending``.
      - None. The stretch row gates nothing and holds at the three corners.
      - ``noise`` in the crossings run (``crossing_noise``).
 
-The plan's own observations stand as written. Against A2 alone at the same
-gain, the composite gives about 1.4 times the bandwidth and settles about
-three times slower, and it buys loop gain and an offset that is A1's alone.
-The specification names the connection C2OA-3 and describes the one that the
-thesis calls C2OA-4, and the described connection is built.
+Review of the signed-off design
+-------------------------------
+
+The signed-off design was reviewed by reading its netlists, layout scripts
+and benches and by running further cases. Its findings are named SR-1 to
+SR-8. They are not the same findings as SR1 and SR2 above, which came from
+the second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - SR-1
+     - medium
+     - The clean-clone CI took 37 min 48 s on 8 cores against 30 minutes.
+       One gate-level wake deck simulated both starts in 3.7 us and took
+       over 2,000 s at slow_cold, and a comment said the wake ran first,
+       while signoff orders its runs by the locked rows.
+     - The wake is split into ``wake`` (start from 0 V, the supplies up and
+       the bias and amplifier nodes at 0 V by initial condition, checked at
+       t = 0) and ``wake_pd`` (1 us of en low after a settled burst), one
+       start each with trapezoidal integration, side by side in the run.
+     - The rows wake and wake_powered_down, and the CI time in the README.
+   * - SR-2
+     - high
+     - With resistance extracted, the ladder's Metal1 returns added 5.9 to
+       35 Ohm in series with the units, the code-6 ratio read 0.54033 and
+       the worst tap 1.97 % off.
+     - Every unit has a return of its own level with the same length of
+       Metal1, Metal2 and Metal3 (26.3 to 26.5 Ohm each), and the ladder is
+       extracted with resistance in both configurations.
+     - Rows tap_ratio_error (``signoff/alpha_ladder.toml``),
+       ladder_tap_error and tap_gain_error, each 0.2 % or less.
+   * - SR-3
+     - medium
+     - Rin and Rf of 1 by 9.46 um units spread the gain by 0.60 % over 30
+       mismatch samples at tt, four of them below 3.96, while no gain row
+       took samples.
+     - Each 2.5 kOhm unit is two 3 by 14.21 um halves in series, each
+       instance drawn apart (0.21 % at every corner).
+     - Row gain_mismatch, 30 samples at every corner.
+   * - SR-4
+     - high
+     - At slow_cold 10 mV of vdda ripple moved the output by 1.29 mV at
+       1 MHz (17.8 dB), because the line replicas of the bias ran in triode
+       and a1's bias switch was barely on, so the bias followed the supply.
+     - A wider reference diode holds vr within 20 mV of the inputs at
+       slow_cold, and the PMOS half of a1's bias switch is 10 um wide.
+     - ``psrr`` at the three corners and row psrr_vdda (32 dB or more at
+       1 MHz).
+   * - SR-5
+     - medium
+     - The power was 1.6035 mW at fast_hot, while the locked row holds it
+       at tt only.
+     - A2's output source is 88 units where it was 94.
+     - Row power_corners (1.6 mW or less at every corner).
+   * - SR-6
+     - medium
+     - The bias settles in about 40 ns, but BIAS_CYCLES = 30 and AMP_CYCLES
+       = 10 made half of the 1,000 ns wake a wait, and the clamped output
+       was still moving when the clamp opened at slow_cold.
+     - ``wake_phases`` measures both phases at both starts, and the
+       counts are set from it with a margin of 1.5 (BIAS_CYCLES = 3,
+       AMP_CYCLES = 20, ``make wake-phases``). This replaces the fix of DR11.
+     - Rows bias_phase_margin and amp_phase_margin (1.5 or more, read
+       against the RTL's counts), wake_short and wake_short_powered_down
+       (700 ns or less).
+   * - SR-7
+     - low
+     - The documents disagreed: the model's least ready margin, the wake's
+       integration method and run time, the composite against A2 alone,
+       and the damping term that the relations use.
+     - One measured figure each, with the run that made it, below and in
+       the datasheet.
+     - This document, the datasheet and ``signoff/pending``.
+   * - SR-8
+     - medium
+     - vref has no tolerance in the specification, and at 0.36 V A2's tail
+       source was 28.3 mV above saturation at slow_cold, against 30 mV.
+     - The datasheet states vref within 10 mV of 0.35 V. The new vr gives
+       both tail sources 11.6 mV more headroom at slow_cold.
+     - Rows a2_tail_margin and a1_tail_margin at slow_cold with vref at
+       0.34 and 0.36 V. A1's tail is read from a copy of one tail finger
+       in ``loop_a1``, held at the drawn a1's gate and tail voltages.
+
+Composite against A2 alone
+--------------------------
+
+@A2ALONE@

@@ -301,21 +301,20 @@ Flops undriven without their specify blocks
 
 Gate-level wake run time
    A 500 ns segment of the wake with the routed sequencer took 354 s with
-   gear integration. Trapezoidal integration with KLU took 262 s, and the
-   bench uses them. trtol=20 or reltol=3e-4 cut it further to about 200 s
-   but moved the settled output by 0.2 to 0.3 mV, so neither is used. The
-   whole wake bench takes 22 to 24 minutes a corner.
+   gear integration and 262 s with trapezoidal integration and KLU.
+   trtol=20 or reltol=3e-4 cut it further to about 200 s but moved the
+   settled output by 0.2 to 0.3 mV, so neither is used. Trapezoidal
+   integration stopped with "timestep too small" during the supply ramp of
+   the start from 0 V at slow_cold, so the single deck that ran both starts
+   used gear and took about 33 minutes at slow_cold.
 
 CI wall time
-   The whole CI run takes 37 min 48 s on 8 cores against the 30 minutes
-   aimed at, because the gate-level wake at code 6 takes about 33 minutes
-   at slow_cold with gear integration. Trapezoidal integration cut it to
-   about 24 minutes but stopped with "timestep too small" during the supply
-   ramp of the start from 0 V at slow_cold once the sequencer's counts
-   changed the routed netlist. A 25 ns ramp got through, but was not
-   taken, because nothing shows that it would hold for another netlist or
-   corner. It stays open as
-   ``ci_wall_time`` in ``signoff/pending``.
+   That deck made the whole CI run take 37 min 48 s on 8 cores, against
+   the 30 minutes aimed at. The two starts are now the benches ``wake`` and
+   ``wake_pd``, which run side by side. The start from 0 V has the supplies
+   up from t = 0 and the bias and amplifier nodes at 0 V by initial
+   condition, so no supply ramp is simulated, and both benches use
+   trapezoidal integration with KLU at every corner.
 
 Real-number model
 -----------------

@@ -1,6 +1,6 @@
 module wake_seq #(
   parameter int BIAS_CYCLES = 3,
-  parameter int AMP_CYCLES = 25,
+  parameter int AMP_CYCLES = 20,
   parameter logic [3:0] DATASHEET_CODE = 4'd6
 ) (
   input  logic        clk,
@@ -29,16 +29,16 @@ module wake_seq #(
   // wake sweep over tt, slow_cold and fast_hot, plus 20 % (doc/settling.rst).
   function automatic logic [7:0] settle_cycles(input logic [3:0] code);
     case (code)
-      4'd1:    return 8'd34;
-      4'd2:    return 8'd19;
-      4'd3:    return 8'd14;
-      4'd4:    return 8'd11;
+      4'd1:    return 8'd40;
+      4'd2:    return 8'd21;
+      4'd3:    return 8'd15;
+      4'd4:    return 8'd12;
       4'd5:    return 8'd9;
       4'd6:    return 8'd8;
       4'd7:    return 8'd7;
-      4'd8:    return 8'd6;
-      4'd9:    return 8'd5;
-      4'd10:   return 8'd7;
+      4'd8:    return 8'd8;
+      4'd9:    return 8'd8;
+      4'd10:   return 8'd8;
       4'd11:   return 8'd7;
       default: return 8'd8;
     endcase

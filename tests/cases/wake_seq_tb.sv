@@ -8,7 +8,7 @@ module wake_seq_tb;
   // state table of the datasheet, in clock edges after en rises: two
   // synchroniser edges, then LATCH for the two equal samples
   localparam int BIAS_CYCLES = 3;
-  localparam int AMP_CYCLES = 25;
+  localparam int AMP_CYCLES = 20;
   localparam int BIAS_EDGE = 4;
   localparam int AMP_EDGE = BIAS_EDGE + BIAS_CYCLES;
   localparam int RELEASE_EDGE = AMP_EDGE + AMP_CYCLES;
