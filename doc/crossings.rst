@@ -6,7 +6,7 @@ corners, outside CI. Every figure below comes from one run of
 
 ::
 
-   signoff sim benches/crossings.toml bias_start loop_a1 loop_a2 tap transfer ac step noise --corner slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs --samples 0 -j 8 --out build/crossings
+   signoff sim benches/crossings.toml bias_start loop_a1 loop_a2 tap transfer ac step noise --corner slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs --samples 0 -j 4 --out build/crossings
 
 on the netlists that benches/crossings.toml names (it includes
 signoff/schkomp.toml, so a1 and alpha_ladder are simulated from their
@@ -43,11 +43,11 @@ written by scripts/crossings.py (`make crossings`).
      - fast_wcs
    * - bias
      - ``bias_start.start_ns (at most 500)``
-     - 52.37
-     - 34.41
-     - 47.06
-     - 107.5
-     - 40.51
+     - 43.9
+     - 34.55
+     - 45.69
+     - 30.38
+     - 40.18
    * - bias
      - ``bias_start.startup_ua``
      - 0.1504
@@ -57,60 +57,60 @@ written by scripts/crossings.py (`make crossings`).
      - 0.3604
    * - a1
      - ``loop_a1.pm_deg (at least 55)``
-     - 99.32
-     - 99.03
-     - 97.35
-     - 106
-     - 98.46
+     - 97.25
+     - 98.93
+     - 96.97
+     - 99.8
+     - 98.42
    * - a1
      - ``loop_a1.gbw_mhz``
-     - 9.539
-     - 15.02
-     - 13.64
-     - 18.68
-     - 9.7
+     - 9.031
+     - 15.07
+     - 13.58
+     - 14.59
+     - 9.735
    * - a1
      - ``loop_a1.omega_ratio (0.0733 to 0.0827)``
-     - 0.07742
-     - 0.07615
-     - 0.07705
-     - 0.08157
-     - 0.07204 (missed)
+     - 0.07673
+     - 0.07624
+     - 0.07699
+     - 0.08367 (missed)
+     - 0.07228 (missed)
    * - a1
      - ``loop_a1.p2_over_gbw (at least 30)``
-     - 40.74
-     - 31.59
-     - 32.05
-     - 28.5 (missed)
-     - 39.1
+     - 41.46
+     - 31.48
+     - 32
+     - 32.89
+     - 38.96
    * - a2
      - ``loop_a2.pm_deg (at least 55)``
-     - 85.41
-     - 73.45
-     - 77.42
-     - 90.97
-     - 77.12
+     - 83.36
+     - 72.47
+     - 76.46
+     - 81.6
+     - 76.2
    * - a2
      - ``loop_a2.gbw_mhz``
-     - 123.2
-     - 197.3
-     - 177
-     - 229
+     - 117.7
+     - 197.7
+     - 176.4
+     - 174.3
      - 134.7
    * - a2
      - ``loop_a2.tail_margin_mv (at least 0)``
-     - -24.05 (missed)
-     - 345.9
-     - 43.76
-     - -63.66 (missed)
-     - 327.1
+     - -7.067 (missed)
+     - 346.5
+     - 47.15
+     - 10.62
+     - 327.7
    * - alpha_ladder
      - ``tap.tap_ratio (at least 10)``
-     - 12.26
-     - 12.89
-     - 11.92
-     - 5.688 (missed)
-     - 15.77
+     - 12.96
+     - 12.52
+     - 11.68
+     - 8.749 (missed)
+     - 15.43
    * - feedback
      - ``transfer.gain (3.96 to 4.04)``
      - 3.996
@@ -120,48 +120,47 @@ written by scripts/crossings.py (`make crossings`).
      - 3.996
    * - composite
      - ``ac.bw_mhz (at least 10)``
-     - 34.1
-     - 59.45
-     - 51.13
-     - 72.81
-     - 38.66
+     - 32.16
+     - 60.85
+     - 51.62
+     - 52.73
+     - 39.51
    * - composite
      - ``ac.peaking_db (at most 1.5)``
-     - 0.8779
-     - 1.081
-     - 1.005
-     - 0.8033
-     - 0.8762
+     - 0.9437
+     - 1.117
+     - 1.039
+     - 0.9663
+     - 0.8959
    * - composite
      - ``step.settle_ns (at most 200)``
-     - 133.9
-     - 96.23
-     - 99.08
-     - 96.52
-     - 145.7
+     - 144.5
+     - 96.25
+     - 100.5
+     - 97.75
+     - 145.4
    * - composite
      - ``step.out_pmos_margin_mv (at least 0)``
-     - 55.12
-     - 350.9
-     - 53.22
-     - 81.72
-     - 302.9
+     - 59.78
+     - 351.1
+     - 54.1
+     - 107.5
+     - 303
    * - composite
      - ``noise.out_over4_nv (at most 25)``
-     - 27.02 (missed)
+     - 26.07 (missed)
      - 17.97
-     - 23.23
-     - 21.38
-     - 24.74
+     - 23.22
+     - 19
+     - 24.72
 
 Figures outside their bound
 ---------------------------
 
 Each stands in signoff/pending with its reason.
 
-- ``loop_a1.omega_ratio (0.0733 to 0.0827)`` at fast_wcs: 0.07204
-- ``loop_a1.p2_over_gbw (at least 30)`` at slow_bcs: 28.5
-- ``loop_a2.tail_margin_mv (at least 0)`` at slow_hot: -24.05
-- ``loop_a2.tail_margin_mv (at least 0)`` at slow_bcs: -63.66
-- ``tap.tap_ratio (at least 10)`` at slow_bcs: 5.688
-- ``noise.out_over4_nv (at most 25)`` at slow_hot: 27.02
+- ``loop_a1.omega_ratio (0.0733 to 0.0827)`` at slow_bcs: 0.08367
+- ``loop_a1.omega_ratio (0.0733 to 0.0827)`` at fast_wcs: 0.07228
+- ``loop_a2.tail_margin_mv (at least 0)`` at slow_hot: -7.067
+- ``tap.tap_ratio (at least 10)`` at slow_bcs: 8.749
+- ``noise.out_over4_nv (at most 25)`` at slow_hot: 26.07

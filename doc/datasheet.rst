@@ -31,7 +31,7 @@ relations, and in the rows omega_ratio, tap_pole and model_r, omega1 and
 omega2 are the unity-gain frequencies of the ``loop_a1`` and ``loop_a2``
 benches, each amplifier in its own loop with its in-circuit load. A2's
 second pole and nulling zero lie outside this first-order form, so A2 alone
-at a gain of four (``a2_alone``) is @A2FAST@ faster than omega2/5 predicts
+at a gain of four (``a2_alone``) is 14 to 22 % faster than omega2/5 predicts
 (see Against A2 alone). The real-number model carries a fitted pole and
 zero for each amplifier and agrees with the transistors' bandwidth within
 the model_bandwidth figure below. A1 and the tap set
@@ -201,8 +201,8 @@ ends, so sel stays zero in LATCH.
 BIAS_CYCLES (3) and AMP_CYCLES (20) come from the ``wake_phases`` bench,
 which drives the enables and the clamp as pins at both starts and the three
 corners. The bias lines pbias1 and pbias2 come within 0.5 % of their final
-value @BIASSETTLE@ after en_bias, and the clamped output within 0.5 mV of its
-final value @CLAMPSETTLE@ after en_amp, both slowest at slow_cold. Each phase
+value 30 ns after en_bias, and the clamped output within 0.5 mV of its
+final value 266 ns after en_amp, both slowest at slow_cold. Each phase
 is at least 1.5 times that time, and ``make wake-phases`` writes the counts
 into the RTL. The bench reads the counts back from the RTL, and the rows
 bias_phase_margin and amp_phase_margin hold the margin.
@@ -425,7 +425,8 @@ Against A2 alone
 ``benches/a2_alone.sp`` builds A2 alone as the same inverting gain of four,
 with the composite's source, load and wire loads.
 ``signoff sim signoff/schkomp.toml a2_alone ac step --corner
-tt,slow_cold,fast_hot`` gave the following.
+tt,slow_cold,fast_hot`` gave the following, and omega2/5 is A2's
+gain-bandwidth from ``loop_a2`` in the CI run over five.
 
 .. list-table::
    :header-rows: 1
@@ -435,30 +436,44 @@ tt,slow_cold,fast_hot`` gave the following.
      - tt
      - fast_hot
    * - bandwidth, composite (MHz)
-     - 37.3
-     - 43.4
-     - 55.9
+     - 35.1
+     - 43.8
+     - 57.2
    * - bandwidth, A2 alone (MHz)
-     - 29.0
-     - 34.8
-     - 44.7
+     - 27.7
+     - 35.2
+     - 45.9
+   * - omega2/5 (MHz)
+     - 24.4
+     - 30.7
+     - 37.6
    * - settling, composite, worse edge (ns)
      - 135
-     - 121
+     - 122
      - 98
    * - settling, A2 alone, worse edge (ns)
-     - 172
-     - 50
-     - 37
+     - 87
+     - 49
+     - 36
 
-The composite gives about 1.25 times the bandwidth of A2 alone. At tt and
-fast_hot A2 alone settles 2.4 to 2.7 times faster, because the composite's
-zero near omegaz leaves a slow term. At slow_cold the falling edge of A2
-alone has a slow tail to 0.5 mV (172 ns, against 39 ns on the rising edge),
-and the composite settles faster. What the composite buys is loop gain
-and an offset that is A1's alone. A2's loaded dc gain is about 150, so A2
-alone reaches a gain of only 3.86 to 3.90 in the same run (below the 3.96
-that the specification asks), against 3.996 to 3.998 for the composite.
+The composite gives 1.24 to 1.27 times the bandwidth of A2 alone. The
+specification's "about 2.2 times a single amplifier's" is therefore not
+reached against A2. A1 is made slow on purpose (omega1 is 0.075 to 0.080 of
+omega2, which sets Q at the datasheet code), so the single amplifier that
+the stretch row bandwidth_ratio compares with is A1, and against A1 the
+composite gives 17 to 18 times. A2 alone settles 1.6 to 2.7 times faster,
+because the composite's zero near omegaz leaves a slow term. What the
+composite buys is loop gain and an offset that is A1's alone. A2's loaded
+dc gain is about 150, so A2 alone reaches a gain of only 3.85 to 3.90 at 10 kHz (below
+the 3.96 that the specification asks), against 3.996 to 3.998 for the
+composite.
+
+A2 alone is 14 to 22 % faster than omega2/5, because A2's nulling zero and
+the sag of its gain-bandwidth above 10 MHz lie outside the first-order
+relations. The relations and the rows omega_ratio, tap_pole and model_r use
+omega2 as ``loop_a2`` measures it. The real-number model adds a fitted pole
+and zero to each amplifier and comes within the model_bandwidth figure of
+the transistors.
 
 Drawn core
 ----------

@@ -420,4 +420,14 @@ the second reading of the plan.
 Composite against A2 alone
 --------------------------
 
-@A2ALONE@
+``signoff sim signoff/schkomp.toml a2_alone ac step --corner
+tt,slow_cold,fast_hot`` builds A2 alone at the same gain, source and load.
+The composite gives 1.24 to 1.27 times its bandwidth (43.8 against 35.2 MHz
+at tt) and settles 1.6 to 2.7 times slower (122 against 49 ns at tt),
+because of the slow term near omegaz. The specification's "about 2.2 times a
+single amplifier's" is not reached against A2 alone. A1 is made slow on
+purpose to set Q, so the stretch row bandwidth_ratio compares the composite
+with A1, where it gives 17 to 18 times. The composite buys loop gain and an
+offset that is A1's alone. The specification names the connection C2OA-3
+and describes the one that the thesis calls C2OA-4, and the described
+connection is built.

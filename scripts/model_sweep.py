@@ -162,7 +162,7 @@ def write_summary(path, rows, counts, rtl, failures):
         "The model's count is the slowest corner's settling after the clamp release plus 20 %, "
         "in 20 ns cycles and rounded up. The sequencer's own counts (RTL) come from the "
         "transistor wake sweep (make wake-sweep), because after the clamp release the model "
-        "settles up to a fifth faster than the transistors at slow_cold. The ready margin "
+        "and the transistors disagree at slow_cold by up to a fifth. The ready margin "
         "above is that of the RTL's counts on the model.",
         "",
     ]
