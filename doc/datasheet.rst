@@ -219,11 +219,11 @@ three corners and both starts, with these counts in the sequencer.
 
 .. include:: settling.rst
 
-The real-number model settles up to a fifth faster than the transistors
-after the clamp release at slow_cold (see Alpha codes), so it checks these
+After the clamp release the real-number model and the transistors disagree
+by up to a fifth at slow_cold (see Alpha codes), so the model checks these
 counts rather than setting them. On the model, with the sequencer RTL
 driving it, ready follows the settled output at every code and corner by
-24 ns or more (``make sweep``).
+9.7 ns or more (``make sweep``, least at code 5 and slow_cold).
 
 .. image:: wake_ready.png
 
@@ -499,9 +499,9 @@ simulated at the three corners).
      - 10.8
      - 0
    * - alpha_ladder
-     - 59.9 by 13.7
-     - 819
-     - 118
+     - 59.9 by 16.3
+     - 975
+     - 196
      - 1.4
      - 0
 
@@ -511,7 +511,13 @@ D xm5 xm7 xm7 xm5 D, and the four degeneration resistors D R6a R3 R4 R6b D.
 The Miller capacitor sits beside the second stage. In the ladder the
 halves of unit k sit at positions 12 - k and 11 + k of a row of 24 bodies
 with a dummy at each end, and the transmission gates stand in a row above
-the taps. The last two columns are measured by ``scripts/layout_rules.py``
+the taps. Each unit's return runs on a level of its own below the row,
+Metal1 down from both heads, Metal2 out to a turn and Metal3 back, with the
+turns of the deeper units placed further out, so every return extracts at
+26.3 to 26.5 Ohm. The ladder is extracted with wire resistance ("rc") in
+every bench, and its worst tap ratio error over codes 1 to 11 is 0.06 %
+(row tap_ratio_error in ``signoff/alpha_ladder.toml``). a1 is extracted
+with capacitance only. The last two columns are measured by ``scripts/layout_rules.py``
 (LU.b and the spacing beside wide lines).
 
 .. image:: layout_a1.png
@@ -573,19 +579,23 @@ Limitations
 The following are known and open. Each has its entry in ``signoff/pending``.
 
 - The sequencer's settling counts come from the transistor wake sweep and
-  not from the model's, because after the clamp release the model settles
-  up to a fifth faster than the transistors at slow_cold.
-- With slow devices and bcs passives at -40 C the tap pole falls to 5.7
-  omegaT, and A1's second pole to 28.5 times its gain-bandwidth, while
-  peaking is 0.80 dB and settling 97 ns there.
-- With fast devices and wcs passives omega1/omega2 falls to 0.0720, below
-  the window of 0.0733 to 0.0827. Peaking is 0.88 dB and settling 146 ns
+  not from the model's, because after the clamp release the model and the
+  transistors disagree by up to a fifth at slow_cold.
+- With slow devices and bcs passives at -40 C the tap pole falls to 8.7
+  omegaT, while peaking is 0.97 dB and settling 98 ns there.
+- omega1/omega2 falls to 0.0723 with fast devices and wcs passives and
+  rises to 0.0837 with slow devices and bcs passives, outside the window of
+  0.0733 to 0.0827. Peaking is 0.90 and 0.97 dB and settling 145 and 98 ns
   there.
-- At slow_hot and with slow devices and bcs passives, the tail sources of
-  A1 and A2 run 24 and 64 mV into triode. The 30 mV margin holds at
-  slow_cold, and every locked row holds at both crossings.
-- At slow_hot the noise reads 27.0 nV/rtHz, above the 25 nV/rtHz stretch
+- At slow_hot the tail sources of A1 and A2 run 7 mV into triode, and with
+  slow devices and bcs passives they sit 11 mV above saturation. The 30 mV
+  margin holds at slow_cold over the vref tolerance, and every locked row
+  holds at both crossings.
+- At slow_hot the noise reads 26.1 nV/rtHz, above the 25 nV/rtHz stretch
   goal, which is met at the three corners.
+- The summing-node pole is 11.3 omegaT at fast_hot against the plan's
+  budget of 15, since the gain units were enlarged for matching. Every row
+  holds there.
 
 The offset sigma of 1.9 to 2.0 mV over the 30 samples of the CI run is
 above the plan's 1.5 mV budget and below the 3 mV limit. Over 300 samples

@@ -327,6 +327,13 @@ stretch row, and each stays open in ``signoff/pending``.
      - None. The stretch row gates nothing and holds at the three corners.
      - ``noise`` in the crossings run (``crossing_noise``).
 
+After the repairs of SR-2 to SR-5 and SR-8 below, ``make crossings`` ran
+again (doc/crossings.rst). CX1 now reads 8.7 omegaT, CX2 holds (32.9 times),
+CX3 reads 0.0723 at fast_wcs and 0.0837 at slow_bcs, CX4 7 mV into triode at
+slow_hot and 11 mV above saturation at slow_bcs, and CX5 26.1 nV/rtHz. The
+entries in ``signoff/pending`` carry these figures, and the one for CX2 is
+removed.
+
 Review of the signed-off design
 -------------------------------
 

@@ -450,31 +450,42 @@ Shorter wake
 ------------
 
 Wake of 700 ns
-   BIAS_CYCLES and AMP_CYCLES were cut to 3 and 25, each phase 1.5 times
-   the slowest over the three corners of what ``wake_phases`` measures: the
-   bias lines within 0.5 % of final 35 ns after en_bias, and the clamped
-   output within 0.5 mV of final 322 ns after en_amp, both at slow_cold
-   (174 and 134 ns at tt and fast_hot). The gate-level wake then takes
-   760 ns at tt and 766 ns at slow_cold against the 700 ns aimed at, of
-   which 80 ns pass before en_bias and 120 to 126 ns after the clamp
-   release. The AMP phase is set by slow_cold alone. There, 200 ns after
-   en_amp, the bias lines are within 0.05 % of final while the clamped
-   output is still 8.5 mV away and approaches with a time constant near
-   36 ns, so the tail is the clamped loop's own and not the bias. Meeting
-   700 ns with the 1.5 margin needs that settling under about 280 ns at
-   slow_cold (21 cycles), a change to the amplifiers or the clamp rather
-   than to the sequencer. Only this one attempt was made. The rows
-   ``wake_short`` and ``wake_short_powered_down`` stay open in
-   ``signoff/pending``.
+   BIAS_CYCLES and AMP_CYCLES were first cut to 3 and 25, each phase 1.5
+   times the slowest over the three corners of what ``wake_phases``
+   measured: the bias lines within 0.5 % of final 35 ns after en_bias, and
+   the clamped output within 0.5 mV of final 322 ns after en_amp, both at
+   slow_cold (174 and 134 ns at tt and fast_hot). The gate-level wake then
+   took 760 ns at tt and 766 ns at slow_cold against the 700 ns aimed at.
+   At slow_cold, 200 ns after en_amp, the bias lines were within 0.05 % of
+   final while the clamped output was still 8.5 mV away and closing with a
+   time constant near 36 ns, so the tail was the clamped loop's own. The
+   bias repairs for the supply rejection (the reference diode and a1's
+   bias switch) cut the clamped output's settling at slow_cold to 266 ns,
+   and ``make wake-phases`` set AMP_CYCLES to 20 (margin 1.50). The wake is
+   then 666, 661 and 637 ns at slow_cold, tt and fast_hot from 0 V
+   (``wake`` in the CI run), within 700 ns.
 
 Model against the counts of the shorter wake
    With the clamped output settled at the release, the transistors settle
    after it faster than before, most at the high codes at slow_cold (88 and
    76 ns at codes 8 and 9, against 128 and 121 ns with the old AMP phase).
-   The model did not follow (120 ns at both), so with the new counts of 6
-   and 5 cycles ``make sweep`` shows ready 0.3 and 19.7 ns before the
-   model's output is within 0.5 mV at those codes. The counts were kept
-   from the transistor sweep. Taking at each code the larger of the model's
-   and the transistors' count (8 cycles at codes 8 and 9) would close it
-   without moving code 6, but was not done, because the gate-level wakes
-   would have had to be run again on the new netlist.
+   The model did not follow (120 ns at both), so with counts of 6 and 5
+   cycles ``make sweep`` showed ready 0.3 and 19.7 ns before the model's
+   output was within 0.5 mV at those codes. On the repaired circuit with
+   AMP_CYCLES = 20 the transistors take 121 and 125 ns there again, the
+   wake sweep gives 8 cycles at both codes, and ``make sweep`` shows ready
+   after the model's settled output at every code and corner (least 9.7 ns,
+   code 5 at slow_cold).
+
+Operating point of two mismatch samples at slow_cold
+   With the repaired bias, the equal-return ladder extracted with
+   resistance and the larger gain units, the CI run's ``offset`` sample 15
+   and ``transfer`` sample 1 at slow_cold found no operating point: gmin
+   stepping, source stepping and the transient fallback all stopped with
+   "timestep too small", and the spec check ended in error. The kit's OSDI
+   MOS models add no gmin of their own, and at ss and -40 C a node between
+   two off devices has almost no conductance, as in the gate-level wake.
+   ``rshunt=1e12`` in the [spice] options of ``signoff/schkomp.toml`` (1 pA/V
+   from every node to ground) made all 30 samples of both benches converge
+   at slow_cold without the transient fallback, with the gain at 3.9981 and
+   the systematic offset at 0.197 mV there as before.
