@@ -65,7 +65,7 @@ under a linear gradient. The return wire of every unit has the same length
 on each metal, so the wiring in series with the units is equal and the tap
 ratios hold with the wire resistance extracted. The gain resistors are rppd
 units of 2.5 kOhm, each two 3 by 14.21 um halves in series: Rin is one unit
-and Rf four in series. Their area holds the gain within 0.21 % (sigma) over
+and Rf four in series. Their area holds the gain within 0.19 % (sigma) over
 mismatch. A clamp gate across Rf, closed by the
 clamp pin, runs the composite at unity feedback with the output at the
 summing node while the amplifiers start.
@@ -227,15 +227,17 @@ driving it, ready follows the settled output at every code and corner by
 
 .. image:: wake_ready.png
 
-The curve shows the wake from power-down at code 6 and tt in the ``wake``
-bench of the CI run, with the routed sequencer on the kit's transistor-level
-cells. In power-down the amplifiers' outputs are off and the gain resistors
-pull vout to the input (0.225 V here). When en_amp rises, about 690 ns after
-en, each amplifier's output jumps because its Miller capacitor keeps its
-powered-down charge, and vout peaks near 0.68 V before the clamped loop
-pulls it back toward the summing node. The clamp opens about 200 ns later,
-and ready rises about 80 ns after vout is within 0.5 mV of its value. The
-next stage must therefore not sample before ready.
+The curve shows the wake from power-down at code 6 and tt in the
+``wake_pd`` bench of the CI run, with the routed sequencer on the kit's
+transistor-level cells. In power-down the amplifiers' outputs are off and
+the gain resistors pull vout to the input (0.225 V here). en_bias rises 80
+ns after en and en_amp 140 ns after en. Each amplifier's output then jumps
+because its Miller capacitor keeps its powered-down charge, and vout peaks
+near 0.70 V before the clamped loop pulls it back toward the summing node.
+The clamp opens 540 ns after en, vout is within 0.5 mV of its value at 661
+ns, and ready rises at 700 ns. The next stage must therefore not sample
+before ready. The start from 0 V (``wake``) gives the same figures within
+0.2 ns.
 
 Alpha codes
 -----------
@@ -280,131 +282,197 @@ run and corner.
    * - gain (V/V)
      - 3.9981
      - 3.9970
-     - 3.9958
+     - 3.9959
      - 3.96 to 4.04
      - core
+   * - gain over 30 mismatch samples (V/V)
+     - 3.982 to 4.016
+     - 3.981 to 4.015
+     - 3.980 to 4.014
+     - 3.96 to 4.04 (project row)
+     - core
    * - -3 dB bandwidth (MHz)
-     - 37.3
-     - 43.4
-     - 55.9
+     - 35.1
+     - 43.8
+     - 57.2
      - 10 or more
      - core
    * - peaking (dB)
-     - 0.88
-     - 0.99
-     - 0.98
+     - 0.93
+     - 1.02
+     - 1.01
      - 1.5 or less
      - core
    * - settling of a 0.5 V step to 0.5 mV (ns)
      - 135
-     - 121
+     - 122
      - 98
      - 200 or less
      - core
    * - offset sigma at the summing node, 30 samples (mV)
-     - 1.91
-     - 1.95
-     - 1.98
+     - 1.63
+     - 1.61
+     - 1.58
      - 3 or less
      - core
    * - offset with no mismatch (mV)
-     - 0.23
-     - 0.14
-     - 0.03
+     - 0.20
+     - 0.12
+     - 0.01
      - within 0.5 (project row)
      - core
    * - active power (mW)
-     -
-     - 1.045
-     -
-     - 1.6 or less
+     - 0.626
+     - 0.992
+     - 1.542
+     - 1.6 or less (at every corner, project row)
+     - core
+   * - vdda rejection at 1 MHz (dB)
+     - 37.3
+     - 39.1
+     - 40.1
+     - 32 or more (project row)
      - core
    * - powered-down current, vdda and vddd (uA)
      -
-     - 0.650
+     - 0.648
      -
      - 2 or less
      - core, gates
-   * - wake from en to 0.5 mV (ns)
-     - 1038
-     - 1000
-     - 977
-     - 2000 or less
+   * - wake from en to 0.5 mV, from 0 V (ns)
+     - 666
+     - 661
+     - 637
+     - 2000 or less, 700 (project row)
      - core, gates
-   * - ready after the settled output, code 6 (ns)
-     - 42
-     - 80
-     - 103
+   * - wake from en to 0.5 mV, after 1 us of en low (ns)
+     - 666
+     - 661
+     - 637
+     - 2000 or less, 700 (project row)
+     - core, gates
+   * - ready after the settled output, code 6, both starts (ns)
+     - 34.6
+     - 39.0
+     - 62.6
      - 0 or more (project row)
      - core, gates
    * - phase margin of A1, A2, composite at code 11 (deg)
-     - 102, 86, 69
-     - 98, 78, 64
-     - 98, 74, 61
+     - 99.5, 84.3, 67.8
+     - 98.0, 77.2, 62.5
+     - 97.8, 73.2, 59.4
      - 55, 55, 45
      - core
    * - A2 gain-bandwidth with its load (MHz)
-     - 129
-     - 154
-     - 187
+     - 122.0
+     - 153.5
+     - 187.8
      - 120 or more at slow_cold (project row)
      - core
    * - omega1/omega2
-     - 0.0808
+     - 0.0809
      - 0.0753
-     - 0.0751
+     - 0.0752
      - 0.0733 to 0.0827 (project row)
      - core
+   * - tail source above saturation, A1 and A2, vref 0.36 V (mV)
+     - 39.9, 39.8
+     -
+     -
+     - 30 or more at slow_cold (project rows)
+     - core
    * - tap pole over omegaT
-     - 11.0
-     - 13.9
-     - 13.3
+     - 11.7
+     - 13.7
+     - 12.9
      - 10 or more (project row)
      - core
    * - bias start (ns)
-     - 42
+     - 34
      - 39
      - 36
      - 500 or less
      - schematic
    * - noise at 1 MHz, output over four (nV/rtHz)
-     - 21.6
-     - 22.1
+     - 20.6
+     - 22.0
      - 23.0
      - 25 (stretch)
      - core, .noise
    * - bandwidth over A1 alone
-     - 16.6
-     - 17.3
+     - 16.5
      - 17.6
+     - 18.0
      - 2 (stretch)
      - core
    * - model -3 dB bandwidth (MHz)
-     - 37.1
-     - 44.2
-     - 55.2
+     - 34.7
+     - 44.3
+     - 55.8
      -
      - model
    * - model bandwidth against the transistors (%)
-     - 0.75
-     - 1.79
-     - 1.41
+     - 1.28
+     - 1.13
+     - 2.54
      - 15 or less
      - model
    * - r at code 6
-     - 0.2205
-     - 0.2055
-     - 0.2047
+     - 0.2206
+     - 0.2054
+     - 0.2052
      - 0.20 to 0.225 (project row)
      - model bench
 
 The powered-down current at tt is almost all the routed sequencer's (0.64
 uA from vddd with the 50 MHz clock running and en low). At fast_hot it is
-3.1 uA, mostly the sequencer's leakage. The rshunt option that the
-gate-level runs need adds about 1 nA.
+3.1 uA, mostly the sequencer's leakage. Every bench runs with rshunt=1e12
+(1 pA/V from every node to ground), which the gate-level runs need and
+which lets every mismatch sample at slow_cold find its operating point. It
+adds about 1 nA to a supply current.
 
-Code 6 is the datasheet code. At codes 1 and 11 the ``ac`` bench gives 35.9
-and 51.0 MHz at tt, with 0.02 and 1.59 dB of peaking.
+Code 6 is the datasheet code. At codes 1 and 11 the ``ac`` bench gives 36.4
+and 51.2 MHz at tt, with 0.02 and 1.66 dB of peaking.
+
+Ripple on the supplies reaches the output as below (``psrr``, an ac run at
+code 6 with the output at mid-swing and the control pins tied to vddd, in
+the CI run). Ripple of 10 mV on vdda at 1 MHz moves the output by 0.14 mV at
+most, under half the 0.5 mV settling band. At 10 MHz the rejection from vdda
+falls to 6.4 dB at slow_cold, because A1 is there at its own gain-bandwidth
+(9.9 MHz) and no longer corrects the supply current that reaches its output,
+which A2 passes on with the tap's gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rejection to the output (dB)
+     - slow_cold
+     - tt
+     - fast_hot
+   * - vdda at 100 kHz
+     - 67.7
+     - 59.1
+     - 59.0
+   * - vdda at 1 MHz
+     - 37.3
+     - 39.1
+     - 40.1
+   * - vdda at 10 MHz
+     - 6.4
+     - 12.0
+     - 12.9
+   * - vddd at 100 kHz
+     - 116.9
+     - 116.5
+     - 85.7
+   * - vddd at 1 MHz
+     - 77.3
+     - 87.8
+     - 67.5
+   * - vddd at 10 MHz
+     - 45.5
+     - 52.7
+     - 50.8
 
 .. image:: ac_response.png
 
@@ -495,7 +563,7 @@ simulated at the three corners).
    * - a1
      - 104.4 by 56.6
      - 5911
-     - 201
+     - 205
      - 10.8
      - 0
    * - alpha_ladder
@@ -531,7 +599,7 @@ The sequencer (rtl/wake_seq.sv) goes through the kit's stock ORFS flow for
 ihp-sg13g2 by ``flow/flow.sh`` (part of ``make build``), with the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate
 in its SDC on a 50 MHz clock. The kit clock gate stays as instantiated. The
-routed netlist holds 235 cells (3,725 um2 of cells at 34 % utilization), and
+routed netlist holds 240 cells (3,714 um2 of cells at 33 % utilization), and
 ``flow/netlist.py`` turns it into a SPICE netlist of the kit's
 transistor-level cells, which the ``pd`` and ``wake`` benches simulate. The
 ``flow`` bench of the CI run gave the following.
@@ -546,10 +614,10 @@ transistor-level cells, which the ``pd`` and ``wake`` benches simulate. The
      - 0
      - 0
    * - worst setup and hold slack at the slow corner (ns)
-     - 14.26 and 0.298
+     - 14.20 and 0.293
      - 0 or more
    * - worst setup and hold slack at the fast corner (ns)
-     - 15.33 and 0.125
+     - 15.30 and 0.123
      - 0 or more
 
 KLayout's DRC of the block's GDS marks the density rules AFil.g, GFil.g,

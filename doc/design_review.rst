@@ -118,7 +118,7 @@ the entry in ``signoff/pending`` is named.
      - medium
      - BIAS_CYCLES = 25 waits exactly the 500 ns that bias_start allows.
      - BIAS_CYCLES = 30.
-     - ``wake``, and the constant in the sequencer.
+     - ``wake``, and the constant in the sequencer. Superseded by SR-6.
    * - DR12
      - low
      - alpha changing 40 to 60 ns after en rises can be latched as a mix of
@@ -361,7 +361,9 @@ the second reading of the plan.
        the bias and amplifier nodes at 0 V by initial condition, checked at
        t = 0) and ``wake_pd`` (1 us of en low after a settled burst), one
        start each with trapezoidal integration, side by side in the run.
-     - The rows wake and wake_powered_down, and the CI time in the README.
+     - The rows wake and wake_powered_down. The clean-clone CI then took
+       24 min 13 s on 8 cores, 16.4 minutes of it the slowest ``wake_pd``
+       run.
    * - SR-2
      - high
      - With resistance extracted, the ladder's Metal1 returns added 5.9 to
@@ -378,7 +380,7 @@ the second reading of the plan.
        mismatch samples at tt, four of them below 3.96, while no gain row
        took samples.
      - Each 2.5 kOhm unit is two 3 by 14.21 um halves in series, each
-       instance drawn apart (0.21 % at every corner).
+       instance drawn apart (0.19 % at every corner).
      - Row gain_mismatch, 30 samples at every corner.
    * - SR-4
      - high

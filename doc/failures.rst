@@ -314,7 +314,10 @@ CI wall time
    ``wake_pd``, which run side by side. The start from 0 V has the supplies
    up from t = 0 and the bias and amplifier nodes at 0 V by initial
    condition, so no supply ramp is simulated, and both benches use
-   trapezoidal integration with KLU at every corner.
+   trapezoidal integration with KLU at every corner. The clean-clone CI run
+   then took 24 min 13 s, with ``wake`` at 10.0 to 10.8 minutes and
+   ``wake_pd``, which also simulates the 1 us of en low, at 14.1 to 16.4
+   minutes a corner.
 
 Real-number model
 -----------------
@@ -399,7 +402,7 @@ Gain units too small to match
    Rin of one 1 by 9.46 um unit and Rf of four spread the gain by 0.60 %
    (sigma, 30 samples at tt, ``transfer``), with four samples below 3.96.
    Each unit is now two 3 by 14.21 um halves in series, and the gain
-   spreads by 0.21 % at each corner. The network puts 17 fF on the summing
+   spreads by 0.19 % at each corner in the CI run. The network puts 17 fF on the summing
    node at fast_hot where it put 3 fF, and pm_composite at code 11 fell
    from 61.1 to 59.7 degrees there.
 
