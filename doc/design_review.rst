@@ -93,9 +93,10 @@ the entry in ``signoff/pending`` is named.
      - medium
      - A bias start from every node at 0 V passes without any start-up
        device, because the PMOS gates at 0 V are fully on.
-     - bias_start and wake start from the powered-down state and from 0 V
-       and print the worse, and bias_start also restarts after 40 ns low.
-     - ``bias_start`` and ``wake``, and the planted fault
+     - bias_start starts from the powered-down state and from 0 V and
+       prints the worse, and also restarts after 40 ns low. ``wake`` starts
+       from 0 V and ``wake_pd`` from the powered-down state (SR-1).
+     - ``bias_start``, ``wake`` and ``wake_pd``, and the planted fault
        bias_without_startup, which removes the start-up device and must fail
        bias_start. The case held: without the device the start from 0 V
        still passes, and only the start from power-down fails.
