@@ -599,7 +599,7 @@ The sequencer (rtl/wake_seq.sv) goes through the kit's stock ORFS flow for
 ihp-sg13g2 by ``flow/flow.sh`` (part of ``make build``), with the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate
 in its SDC on a 50 MHz clock. The kit clock gate stays as instantiated. The
-routed netlist holds 240 cells (3,714 um2 of cells at 33 % utilization), and
+routed netlist holds 233 cells (3,714 um2 of cells at 33 % utilization), and
 ``flow/netlist.py`` turns it into a SPICE netlist of the kit's
 transistor-level cells, which the ``pd`` and ``wake`` benches simulate. The
 ``flow`` bench of the CI run gave the following.
