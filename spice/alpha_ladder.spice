@@ -2,7 +2,7 @@
 .subckt alpha_ladder top foot tap sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 vdda vssa
 
 * eleven 750 ohm units, each two 375 ohm halves (340 ohm body and two 17.6 ohm heads at tt).
-* The unit sets the tap pole at code 6, drawn: 280 mhz or 10.8 omegat at slow_cold and 485 mhz or
+* The unit sets the tap pole at code 6, drawn: 284 mhz or 11.7 omegat at slow_cold and 484 mhz or
 * 12.9 omegat at fast_hot (1k units gave 10.7 omegat at fast_hot on the schematic). The drawn
 * return between the halves adds about 26 ohm to every unit alike.
 xr1a foot h1 vssa rppd w=2u l=2.63u
