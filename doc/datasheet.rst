@@ -436,11 +436,13 @@ and 51.2 MHz at tt, with 0.02 and 1.66 dB of peaking.
 
 Ripple on the supplies reaches the output as below (``psrr``, an ac run at
 code 6 with the output at mid-swing and the control pins tied to vddd, in
-the CI run). Ripple of 10 mV on vdda at 1 MHz moves the output by 0.14 mV at
-most, under half the 0.5 mV settling band. At 10 MHz the rejection from vdda
-falls to 6.4 dB at slow_cold, because A1 is there at its own gain-bandwidth
-(9.9 MHz) and no longer corrects the supply current that reaches its output,
-which A2 passes on with the tap's gain.
+the CI run). At these three corners, with vddd equal to vdda, ripple of
+10 mV on vdda at 1 MHz moves the output by 0.14 mV at most, under half the
+0.5 mV settling band. At slow_hot, and with vddd below vdda, the rejection
+at 1 MHz falls below the 32 dB of the psrr_vdda row. At 10 MHz the rejection
+from vdda falls to 6.4 dB at slow_cold, because A1 is there at its own
+gain-bandwidth (9.9 MHz) and no longer corrects the supply current that
+reaches its output, which A2 passes on with the tap's gain.
 
 .. list-table::
    :header-rows: 1
