@@ -331,8 +331,8 @@ stretch row, and each stays open in ``signoff/pending``.
      - low
      - At slow_hot (tails in triode) and with vddd below vdda (power-down
        PMOS partly on), the vdda rejection at 1 MHz falls below 32 dB.
-     - None; every locked row holds.
-     - ``psrr`` runs at three corners only (``crossing_psrr``).
+     - None; no locked row limits rejection.
+     - Not run; ``psrr`` runs at three corners (``crossing_psrr``).
 
 After the repairs of SR-2 to SR-5 and SR-8 below, ``make crossings`` ran
 again (doc/crossings.rst). CX1 now reads 8.7 omegaT, CX2 holds (32.9 times),
